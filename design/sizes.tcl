@@ -1,0 +1,55 @@
+# Charge pump sizes, chosen by hand until amblo size cp exists.
+# Each MOS entry gives the finger width w and length l in um and the finger count ng,
+# so a device's total width is w times ng. The main branch and the replica have
+# entries of their own with equal values.
+
+set sizes [dict create]
+
+# Bias mirror
+dict set sizes cp mn_bias        {w 3 l 9 ng 2}
+dict set sizes cp mn_bias_p      {w 3 l 9 ng 2}
+dict set sizes cp mn_bias_cp     {w 3 l 9 ng 2}
+dict set sizes cp mp_bias        {w 4 l 4 ng 2}
+dict set sizes cp mp_bias_cn     {w 4 l 4 ng 2}
+dict set sizes cp mn_bias_cn     {w 1 l 4 ng 1}
+dict set sizes cp mp_bias_cp     {w 4 l 4 ng 2}
+
+# Main branch
+dict set sizes cp mn_dn_src      {w 3 l 9 ng 8}
+dict set sizes cp mn_dn_cas      {w 2 l 1 ng 8}
+dict set sizes cp mn_dn_sw       {w 2 l 0.13 ng 2}
+dict set sizes cp mn_dn_dump     {w 2 l 0.13 ng 2}
+dict set sizes cp mp_up_fix      {w 4 l 4 ng 2}
+dict set sizes cp mp_up_trim     {w 4 l 4 ng 16}
+dict set sizes cp mp_up_cas      {w 4 l 0.5 ng 12}
+dict set sizes cp mp_up_sw       {w 4 l 0.13 ng 6}
+dict set sizes cp mp_up_dump     {w 4 l 0.13 ng 6}
+
+# Replica branch
+dict set sizes cp mn_dn_src_rep  {w 3 l 9 ng 8}
+dict set sizes cp mn_dn_cas_rep  {w 2 l 1 ng 8}
+dict set sizes cp mn_dn_sw_rep   {w 2 l 0.13 ng 2}
+dict set sizes cp mp_up_fix_rep  {w 4 l 4 ng 2}
+dict set sizes cp mp_up_trim_rep {w 4 l 4 ng 16}
+dict set sizes cp mp_up_cas_rep  {w 4 l 0.5 ng 12}
+dict set sizes cp mp_up_sw_rep   {w 4 l 0.13 ng 6}
+
+# Replica amplifier
+dict set sizes cp mn_amp_tail    {w 3 l 9 ng 1}
+dict set sizes cp mn_amp_inl     {w 4 l 2 ng 4}
+dict set sizes cp mn_amp_inr     {w 4 l 2 ng 4}
+dict set sizes cp mp_amp_tail    {w 4 l 4 ng 1}
+dict set sizes cp mp_amp_inl     {w 8 l 2 ng 4}
+dict set sizes cp mp_amp_inr     {w 8 l 2 ng 4}
+dict set sizes cp mp_amp_srcl    {w 4 l 4 ng 2}
+dict set sizes cp mp_amp_srcr    {w 4 l 4 ng 2}
+dict set sizes cp mp_amp_casl    {w 4 l 0.5 ng 4}
+dict set sizes cp mp_amp_casr    {w 4 l 0.5 ng 4}
+dict set sizes cp mn_amp_casl    {w 2 l 0.5 ng 4}
+dict set sizes cp mn_amp_casr    {w 2 l 0.5 ng 4}
+dict set sizes cp mn_amp_mirl    {w 2 l 8 ng 2}
+dict set sizes cp mn_amp_mirr    {w 2 l 8 ng 2}
+
+# Replica loop compensation, a Miller branch from vtrim to rep
+dict set sizes cp r_zero         {w 0.5 l 20 b 0}
+dict set sizes cp c_zero         {w 44 l 44}

@@ -1,0 +1,115 @@
+Design review findings
+======================
+
+This table follows the findings of the design review of the plan, one row each,
+with the test or run that covers each one now. Where nothing covers a finding
+yet, the row says "not yet" and names the work item that will. The second part
+lists the cases of the second review of the plan.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 20 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Lock misses 2 us at the slow corner with a 2 MHz loop
+     - At 2 MHz vctrl slews at 3.47 us/V at ss_hot, and a 0.25 V start error locks in about 2.2 us. A precharge from vdd/2 moves the wrong way at both extremes.
+     - high
+     - Loop at 4 MHz with Icp of 40 uA, precharge from a replica of the V-to-I converter, and a lock-time prediction with a warning above 2 us.
+     - Not yet. amblo loop (lock-time prediction) and the lock bench at the top level.
+   * - 2
+     - The dn_width_halved fault is cancelled by the replica
+     - With one size entry shared by the main and replica DN sources, halving it halves both, and the replica loop restores UP = DN.
+     - high
+     - Every device has its own entry in design/sizes.tcl. The patch halves the main DN source only, and its build remakes the cp netlist and layout without sizing again.
+     - tests/fault_dn.test (the patched netlist's mn_dn_src is half as wide as mn_dn_src_rep), and the dn_width_halved fault in signoff/pll.toml, which must fail spec:cp_mismatch.
+   * - 3
+     - Lengths of at most 1 um cannot pass the 40-sample mismatch row
+     - All 40 samples under 2 % needs a sigma of at most 0.6 %. A 20 um by 1 um NMOS pair alone gives about 3 %.
+     - high
+     - Long matched devices sized from a written sigma budget split among the NMOS source pair, the PMOS source pair and the amplifier's offset.
+     - The budget in doc/cp.md, compared there with the Monte Carlo sigma, and the cp_mismatch_mc row. The charge pump is sized by hand for now. The gm/ID tables to 10 um come with amblo gmid.
+   * - 4
+     - The gm/ID grid misses the worst operating points
+     - VDS steps of 0.1, 0.3, 0.6 and 1.2 V refuse the UP stack at 1.08 V and interpolate across the knee.
+     - high
+     - Fine VDS steps from 0.025 V to 0.3 V, then 0.1 V steps, and 1.32 V.
+     - Not yet. amblo gmid and its table tests.
+   * - 5
+     - Predictions keyed by corner name only
+     - Rows run at 20 points while predictions existed for 5, so points were compared with the wrong prediction.
+     - high
+     - Predictions keyed by (corner, vdd, temp) over 25 points, and a post script that fails on a missing point.
+     - Not yet. The corner reader of amblo gmid, amblo loop's predictions and the VCO's post script.
+   * - 6
+     - Kvco of 3 GHz/V cannot hold the band after extraction
+     - A 1.8x span over 0.6 V tolerates a fast to slow ratio of 1.60, while supply and temperature alone take about 1.5 and wiring moves every frequency down.
+     - high
+     - Size for the band with 10 % margin at each edge over 25 points, counting supply, temperature and the extracted wiring.
+     - Not yet. amblo size vco and the band and Kvco rows.
+   * - 7
+     - The CI budget does not close on two cores
+     - 99 CPU minutes fit 60 minutes on two cores only with perfect packing.
+     - high
+     - 4 MHz loop, shared points, faults that remake only the touched cell, a minutes setting on each bench, and a timed CI run whenever the top level changes.
+     - The timed run of .ci/run on two cores for the charge pump, given in the README. The top level is not built yet.
+   * - 8
+     - The jitter bench leaves out the largest source
+     - At 10 uA the 11.3 kOhm filter resistor alone gives 2.2 ps.
+     - medium
+     - Icp of 40 uA, a thermal noise source for the resistor at the corner's temperature, and the split printed by amblo loop.
+     - Not yet. amblo loop and the jitter bench.
+   * - 9
+     - The skew budget is spent twice
+     - The divider takes I and Q from opposite edges of the VCO's outputs, whose duty error adds to the divider's own skew.
+     - medium
+     - amblo budget prints the split, with 1 ps for the VCO's output pair, and a stretch row holds the VCO's output skew.
+     - Not yet. amblo budget and the vco_out_skew row.
+   * - 10
+     - The vco_load_off_band fault may be uncatchable with honest margin
+     - Resizing one stage's load moves one delay of several.
+     - medium
+     - The patch resizes the V-to-I converter's diode load, which sets every stage's current, and the clean margin stands beside the fault.
+     - Not yet. The VCO and its fault.
+   * - 11
+     - A late lock prints no figure
+     - A bench that stops at 2.5 us cannot confirm a lock after about 2.2 us.
+     - medium
+     - Stop at lock plus 20 cycles, or at 3.5 us.
+     - Not yet. The lock bench.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Result
+     - Where it stands
+   * - 1
+     - With vctrl at 0 V the replica's DN source carries nothing, so the amplifier turns the shared UP bias off and the loop can hang.
+     - Held for a pump whose whole UP current is set by the amplifier. With the fixed UP sources tied off in a copy of the schematic netlist, the restart bench read 0.79 uA at tt and 2.17 uA at ss_hot, 1.08 V, 125 C.
+     - Fixed. A fixed UP source of about 10 uA (mp_up_fix and its replica twin) stands beside the trimmed one and the amplifier cannot remove it. The rows cp_restart and cp_restart_mc hold the least UP current from 0 V to 0.3 V at 4 uA or more, at every corner and over 40 Monte Carlo samples, which give the amplifier offsets of both signs.
+   * - 2
+     - A divider that divides by 30 would still pass the lock bench, since lock is judged only by fb against ref.
+     - Not simulated, because the divider and the lock bench are not built yet.
+     - Not built yet. The lock bench must count out_p edges between fb edges over the 20 locked cycles and print no lock time unless every count is 25. The reason of the lock_time row on the pending list says so.
+   * - 3
+     - The VCO skew row sees only layout imbalance, because it is run at corners without mismatch.
+     - Not simulated, because the VCO is not built yet.
+     - Not built yet. The VCO's skew needs a fixed-seed Monte Carlo run on the extracted cell and a written mismatch budget for the ring and buffer. The reason of the vco_out_skew row on the pending list says so.
+   * - 4
+     - The jitter bench leaves out the noise of the V-to-I converter, which is common to all stages.
+     - Not simulated, because the VCO and the jitter bench are not built yet.
+     - Not built yet. The jitter bench must refer the converter's noise, flicker included, to vctrl and add it as one source common to all stages. The reason of the jitter row on the pending list says so.

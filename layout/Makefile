@@ -1,0 +1,27 @@
+# Layout build, run from the project root as $(MAKE) -f layout/Makefile
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+PYTHON_EXE ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+LIBRARY := $(wildcard layout/lib/*.tcl)
+SIZES := design/sizes.tcl $(wildcard lib/amblo/*.tcl)
+
+.PHONY: layout
+layout: build/gds/cp.gds
+
+# Magic writes the views and a raw GDS; the fix adds the rppd layers. The GDS
+# goes in place only when both steps worked.
+build/gds/cp.gds: layout/cp.tcl layout/fix_gds.py $(LIBRARY) $(SIZES)
+	@echo "layout: building cp"
+	@rm -f $@ build/gds/cp.magic.gds build/gds/cp.fixed.gds
+	@mkdir -p build/gds build/mag
+	$(MAGIC) layout/cp.tcl < /dev/null > build/mag/cp.log 2>&1 || { grep '^layout:' build/mag/cp.log; tail -n 3 build/mag/cp.log; echo "layout: magic failed, see build/mag/cp.log"; exit 1; }
+	@grep '^layout:' build/mag/cp.log
+	@test -s build/gds/cp.magic.gds || { echo "layout: magic wrote no GDS"; exit 1; }
+	$(PYTHON_EXE) layout/fix_gds.py build/gds/cp.magic.gds build/gds/cp.fixed.gds
+	@mv build/gds/cp.fixed.gds $@
+	@rm -f build/gds/cp.magic.gds
+	@echo "layout: wrote $@"

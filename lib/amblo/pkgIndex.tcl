@@ -1,0 +1,3 @@
+# amblo package index
+
+package ifneeded amblo 0.1 [list source [file join $dir amblo.tcl]]

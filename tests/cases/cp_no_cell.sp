@@ -1,0 +1,6 @@
+* Ideal charge pump under the wrong subcircuit name, so no cell cp exists
+.subckt cp_other vdd vss ibias up upb dn dnb out
+rbias ibias vss 10k
+bup vdd out i = 40u * v(up, vss) / v(vdd, vss)
+bdn out vss i = 40u * v(dn, vss) / v(vdd, vss)
+.ends

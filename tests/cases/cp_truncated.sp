@@ -1,0 +1,5 @@
+* Ideal charge pump cut off inside its subcircuit
+.subckt cp vdd vss ibias up upb dn dnb out
+rbias ibias vss 10k
+bup vdd out i = 40u * v(up, vss) / v(vdd, vss)
+bdn out vss i = 40u * v(dn

@@ -1,0 +1,3 @@
+# Sizes that are not a dict of cells
+
+set sizes {cp}
