@@ -52,4 +52,4 @@ dict set sizes cp mn_amp_mirr    {w 2 l 8 ng 2}
 
 # Replica loop compensation, a Miller branch from vtrim to rep
 dict set sizes cp r_zero         {w 0.5 l 20 b 0}
-dict set sizes cp c_zero         {w 44 l 44}
+dict set sizes cp c_zero         {w 50 l 50}

@@ -222,8 +222,10 @@ proc ::cp::main {root} {
     puts [format "layout: cp is %.2f x %.2f um, %.0f um2" [expr {$urx - $llx}] [expr {$ury - $lly}] $area]
     file mkdir [file join $root build mag] [file join $root build gds]
     set raw [file join $root build gds cp.magic.gds]
+    # Leave out Magic's empty start-up cell, which has no name to write
+    set cells [lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
     cd [file join $root build mag]
-    writeall force
+    writeall force {*}$cells
     cd $root
     gds write $raw
     puts "layout: wrote build/mag/cp.mag and $raw"

@@ -200,6 +200,6 @@ C {lab_pin.sym} 1460 640 0 1 {name=l148 lab=vss}
 C {sg13g2_pr/rppd.sym} 1440 800 0 0 {name=r_zero w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1440 770 0 1 {name=l149 lab=rep}
 C {lab_pin.sym} 1440 830 0 1 {name=l150 lab=rzm}
-C {sg13g2_pr/cap_cmim.sym} 1440 960 0 0 {name=c_zero model=cap_cmim w=44u l=44u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 960 0 0 {name=c_zero model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 930 0 1 {name=l151 lab=rzm}
 C {lab_pin.sym} 1440 990 0 1 {name=l152 lab=vtrim}

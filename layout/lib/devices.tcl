@@ -54,8 +54,7 @@ proc ::layout::device::mos {kind w l} {
         top $top \
         drain [expr {$centre - $reach}] \
         source [expr {$centre + $reach}] \
-        gate [expr {$bottom - [dict get $rules gate_to_polycont]}] \
-        reach [expr {$bottom - 0.37}]]
+        gate [expr {$bottom - [dict get $rules gate_to_polycont]}]]
     dict set units $key $unit
     return $unit
 }

@@ -9,9 +9,8 @@ namespace eval ::layout::draw {
         via4 {m4 m5}
     }
 
-    # Wire width and the overhang past a via that the endcap rules ask for
+    # Wire width
     variable width 0.2
-    variable overhang 0.15
 }
 
 # Snap a coordinate to the 5 nm grid

@@ -1,7 +1,7 @@
 # Tiers of device rows
 
 # A tier is a band of rows of one MOS type. From the bottom up it holds the
-# gate channel, a tap strip along the whole tier, and the devices with their
+# gate channel, a tap strip along its MOS rows, and the devices with their
 # diffusion bottoms aligned. The drain and source tracks start over the
 # devices, where a strap meets its track on the terminal's own Metal2, and
 # go on above them as far as they need. The rows of a tier stand side by

@@ -1,0 +1,9 @@
+* Ideal charge pump whose replica follows out through a second-order low-pass
+* Natural frequency 5 MHz and damping 1.0, so a step overshoots by 0.00 %.
+.subckt cp vdd vss ibias up upb dn dnb out
+rbias ibias vss 10k
+efollow drive vss out vss 1
+rdamp drive mid 62.8319
+lfollow mid rep 1u
+cfollow rep vss 1.01321e-09
+.ends

@@ -1,0 +1,96 @@
+# Charge pump
+
+The charge pump `cp` turns the PFD's UP and DN pulses into current on the loop filter's node vctrl. It has cascoded UP and DN current sources with current-steering switches, and a replica of both branches whose amplifier holds the replica's output at vctrl and trims the UP current until the replica's UP and DN currents agree. The main branch shares every bias with the replica, so its UP and DN currents agree too, also where the cascodes leave saturation at the ends of the control range.
+
+The topology is in `lib/amblo/topology.tcl` and the sizes in `design/sizes.tcl`, which is chosen by hand until `amblo size cp` exists. The layout generator is `layout/cp.tcl`.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.08 V to 1.32 V |
+| ibias | input | 10 µA sunk into the cell by the diode mn_bias |
+| up, upb | input | UP and its complement, CMOS levels; up high steers the UP current to out |
+| dn, dnb | input | DN and its complement; dn high steers the DN current from out |
+| out | output | vctrl, 0.3 V to 0.9 V in normal operation |
+
+## Circuit
+
+### Bias
+
+The 10 µA from ibias flows through the diode mn_bias. NMOS mirrors of it feed the PMOS diode mp_bias (vbp), the cascode bias diodes mn_bias_cn (vcn) and mp_bias_cp (vcp), and the amplifier's NMOS tail. Every NMOS mirror device uses one unit finger, 3 µm by 9 µm, and every PMOS mirror device on vbp one unit finger, 4 µm by 4 µm.
+
+### Main branch
+
+| part | devices | size |
+|---|---|---|
+| DN source | mn_dn_src | 8 fingers of 3 µm by 9 µm, 40 µA nominal |
+| DN cascode | mn_dn_cas | 8 fingers of 2 µm by 1 µm, gate vcn |
+| DN switches | mn_dn_sw to out, mn_dn_dump to vdd | 2 fingers of 2 µm by 0.13 µm each |
+| UP fixed source | mp_up_fix | 2 fingers of 4 µm by 4 µm on vbp, about 10 µA |
+| UP trimmed source | mp_up_trim | 16 fingers of 4 µm by 4 µm on vtrim, about 30 µA |
+| UP cascode | mp_up_cas | 12 fingers of 4 µm by 0.5 µm, gate vcp |
+| UP switches | mp_up_sw to out, mp_up_dump to vss | 6 fingers of 4 µm by 0.13 µm each |
+
+When a pulse is off, its switch pair steers the source's current to the opposite rail instead of stopping it, so the source and cascode stay biased between pulses.
+
+### Replica and amplifier
+
+The replica branch repeats the main branch with its own size entries and equal values (mn_dn_src_rep, mp_up_trim_rep and so on). Its switches are held on, and its output node is rep. The amplifier compares rep with out and drives vtrim, the gate of both trimmed UP sources. When rep sits above out, the replica's UP current is too large, and the amplifier raises vtrim.
+
+The amplifier is a single-stage folded cascode with a complementary input pair, so that it works over 0.3 V to 0.9 V at 1.08 V. At 0.9 V and 1.08 V only the NMOS pair (mn_amp_inl, mn_amp_inr) conducts, and at 0.3 V mostly the PMOS pair. The PMOS sources mp_amp_srcl and mp_amp_srcr and the cascodes on vcp and vcn fold both pairs into a low-voltage cascode mirror (mn_amp_mirl, mn_amp_mirr), whose output is vtrim. The cascodes share vcp and vcn with the main branch.
+
+### Compensation
+
+The replica loop has two high-impedance nodes, vtrim and rep, and without compensation it oscillated at tt in a step test of the schematic netlist. The Miller branch c_zero (a 50 µm by 50 µm cap_cmim) in series with r_zero (an rppd of 0.5 µm by 20 µm) from vtrim to rep makes vtrim the dominant pole and leaves the loop one integrator, with the resistor's zero for phase.
+
+The bench `benches/cp_step.sp` steps out down by 20 mV with UP on and measures how far the replica's error rep minus out rings past its final value, as a share of the step. The own row cp_replica_ring holds it at 30 % or less, which a second-order loop reaches near 40° of phase margin, at every corner at both supply and temperature ends. On the extracted cell the first choice of a 44 µm square c_zero rang by 30.6 % at ff_cold, 1.32 V, -40 °C (`signoff sim signoff/pll.toml cp_step`), and the 50 µm square brought that point to 16.5 %.
+
+An AC loop-gain analysis of the schematic netlist, with the loop broken at the amplifier's rep input, gave a unity-gain frequency from 0.56 MHz to 8.9 MHz and a phase margin of at least 68° over the five corners at both supply and temperature ends and vctrl of 0.3, 0.6 and 0.9 V. That run was an exploration outside the repository, and it saw no wiring, so the step bench on the extracted cell is the figure that counts.
+
+### Restart from a dead rail
+
+When ref pauses, vctrl can fall to 0 V. The replica's DN source then carries nothing, rep settles a few tens of millivolts above out, and the amplifier turns the trimmed UP source fully off. The fixed source mp_up_fix is on vbp, which the amplifier can't move, so UP still delivers about 10 µA and lifts vctrl when ref returns. Its current stays below the DN current everywhere in the control range, so the amplifier never needs to remove it. The own rows cp_restart and cp_restart_mc hold the least UP current from 0 V to 0.3 V at 4 µA or more.
+
+## Mismatch budget
+
+Every one of the 40 Monte Carlo samples must stay under 2 %, so the total sigma of the mismatch must be at most 0.6 %. The kit's mismatch library gives each device a threshold shift of sigma A/sqrt(W L) with A = 3.9 mV µm for NMOS and 2.2 mV µm for PMOS, and a current factor shift of sigma 0.5 % µm (NMOS) and 0.33 % µm (PMOS) over sqrt(W L). A pair's difference has sqrt(2) times the sigma of one device. The budget is worked at the point where the amplifier's offset matters most, 1.08 V and vctrl = 0.9 V, with gm/ID taken from an operating point of the schematic netlist at tt, 27 °C.
+
+| source | devices | W L per device | sigma of the pair | gm/ID | sigma of the mismatch |
+|---|---|---|---|---|---|
+| NMOS source pair | mn_dn_src, mn_dn_src_rep | 24 µm by 9 µm, 216 µm² | 0.375 mV, 0.048 % | 6.6 /V | 0.25 % |
+| PMOS fixed pair | mp_up_fix, mp_up_fix_rep | 8 µm by 4 µm, 32 µm² | 0.55 mV | gm 27 µS at 7 µA | 0.04 % |
+| PMOS trimmed pair | mp_up_trim, mp_up_trim_rep | 64 µm by 4 µm, 256 µm² | 0.19 mV | gm 209 µS at 32 µA | 0.11 % |
+| amplifier offset | inputs, mirror, PMOS sources | 32 µm² each | 1.28 mV at the input | 0.22 % per mV | 0.27 % |
+| total | | | | | 0.39 % |
+
+The PMOS rows count each pair's current against the whole UP current of 38.7 µA, with the current factor terms added (0.12 % for both PMOS pairs together). The amplifier's offset is the input pair's 0.98 mV, the mirror's 0.98 mV scaled by its gm over the input's (0.74), and the PMOS sources' 0.55 mV scaled by 0.73, added in quadrature. Its effect on the mismatch was found by putting 1 mV in series with the amplifier's rep input in a copy of the schematic netlist, which moved the mismatch at 0.9 V by 0.22 % at 27 °C, 0.15 % at -40 °C and 0.28 % at 125 °C. At 125 °C the budget's total is 0.45 %. The cascodes and switches were left out of the budget. A Monte Carlo run of the schematic netlist with mismatch on each group alone put them below 0.05 % each.
+
+The sizes follow from this budget. An earlier set with 2 µm by 6 µm units for the DN sources, 1 µm long amplifier inputs and a 4 µm long amplifier mirror had five of 160 samples over 2 % in a `signoff sim` run of the schematic netlist. Longer DN sources, longer amplifier inputs and a longer amplifier mirror brought the budget under 0.6 %.
+
+### Budget against Monte Carlo
+
+RESULTS_MC
+
+## Results
+
+RESULTS_SIGNOFF
+
+## Fault
+
+The fault dn_width_halved halves mn_dn_src's finger count in `design/sizes.tcl` and leaves mn_dn_src_rep's. Its build remakes only the cp netlist and layout. The main DN current falls to about half, while the replica loop still sets UP to the full value.
+
+RESULTS_FAULT
+
+## Layout
+
+The cell is 146.5 µm by 53.0 µm (7,762 µm², from `make layout`). It is built of one-finger units from the kit's Magic generators in six bands, NMOS at the bottom and PMOS at the top, with Metal3 tracks beside each band, Metal2 straps to the terminals, and Metal4 trunks at the left for nets between bands and for the ports.
+
+| rows | pattern |
+|---|---|
+| NMOS mirror on ibias | two rows, the second the first turned by 180°, with mn_dn_src and mn_dn_src_rep interleaved at the centre and the bias outputs at the ends |
+| PMOS mirror on vbp | two rows turned the same way, with mp_up_trim against mp_up_trim_rep interleaved at the centre, the fixed pair next, and the bias outputs outside |
+| pairs | ABAB BABA rows for the amplifier's inputs, mirror and cascodes, and interleaved rows for the DN and UP cascodes against their replicas |
+| switches | at the left end of their bands, beside the port out |
+
+Every matched row has a dummy finger at each end with all terminals on its rail. The two-row mirrors have a common centroid over both rows by point symmetry, not within each row. The amplifier's tails have one finger each and sit off the centre of their rows. The units all face the same way, so a drain to source asymmetry is not cancelled. c_zero lies over the rows, which adds wiring capacitance to vtrim (317 fF) and ibias (222 fF) among others.
