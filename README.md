@@ -98,6 +98,38 @@ A test that is known to fail and not yet fixed is listed in `tests/misses`, one 
 
 Inputs written for the tests are in `tests/cases/`, and files taken from elsewhere are in `tests/fixtures/`.
 
+## The charge pump
+
+The charge pump `cp` has cascoded UP and DN current sources with current-steering switches, and a replica branch whose amplifier trims the UP current until the replica's UP and DN currents agree at vctrl. A fixed part of the UP current, which the amplifier can't remove, lets the pump lift vctrl from a dead rail. `doc/cp.md` describes the circuit, its mismatch budget and its layout.
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.08 V to 1.32 V |
+| ibias | input | 10 µA sunk into the cell |
+| up, upb, dn, dnb | input | UP and DN with their complements |
+| out | output | vctrl |
+
+The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit 5b2ad1d, on the extracted cell. The last three rows are the project's own, in `signoff/pll.toml`.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| cp_mismatch, 20 points | at most 2 % | 0.209 % | ff_cold, 1.08 V, 125 °C |
+| cp_mismatch_mc, 160 runs | at most 2 % | 1.32 % | tt, 1.08 V, 125 °C, sample 31 |
+| cp_restart, 20 points | at least 4 µA | 8.35 µA | ss_hot, 1.08 V, -40 °C |
+| cp_restart_mc, 40 runs | at least 4 µA | 9.29 µA | tt, 1.08 V, -40 °C, sample 10 |
+| cp_replica_ring, 20 points | at most 30 % | 16.5 % | ff_cold, 1.32 V, -40 °C |
+
+The cell is 7,942 µm². Its fault dn_width_halved, which halves the main DN source, was caught with a mismatch of 65.6 % to 66.1 %.
+
+## CI time
+
+| run | wall time |
+|---|---|
+| `taskset -c 0,1 bash .ci/run` on a clean clone of commit 5b2ad1d, two cores | 717 s |
+| `bash .ci/run` on the same commit, eight cores | CI8 s |
+
+Most of it is the sign-off's spec check, which ran for 640 s on two cores. Its runs of the extracted charge pump take about 4 s each, half of it loading the kit's models.
+
 ## Sign-off
 
 `signoff run signoff/pll.toml` judges what was built. Its last line is the verdict, and only `SIGNOFF PASS` is a sign-off. A row that is not met yet stands in `signoff/pending` with its reason, and signoff then ends with `SIGNOFF OPEN`.

@@ -10,15 +10,15 @@ The topology is in `lib/amblo/topology.tcl` and the sizes in `design/sizes.tcl`,
 |---|---|---|
 | vdd, vss | supply | 1.08 V to 1.32 V |
 | ibias | input | 10 µA sunk into the cell by the diode mn_bias |
-| up, upb | input | UP and its complement, CMOS levels; up high steers the UP current to out |
-| dn, dnb | input | DN and its complement; dn high steers the DN current from out |
+| up, upb | input | UP and its complement at CMOS levels. With up high the UP current goes to out |
+| dn, dnb | input | DN and its complement. With dn high the DN current comes from out |
 | out | output | vctrl, 0.3 V to 0.9 V in normal operation |
 
 ## Circuit
 
 ### Bias
 
-The 10 µA from ibias flows through the diode mn_bias. NMOS mirrors of it feed the PMOS diode mp_bias (vbp), the cascode bias diodes mn_bias_cn (vcn) and mp_bias_cp (vcp), and the amplifier's NMOS tail. Every NMOS mirror device uses one unit finger, 3 µm by 9 µm, and every PMOS mirror device on vbp one unit finger, 4 µm by 4 µm.
+The 10 µA from ibias flows through the diode mn_bias. NMOS mirrors of it feed the PMOS diode mp_bias (vbp), the cascode bias diodes mn_bias_cn (vcn) and mp_bias_cp (vcp), the amplifier's NMOS tail. The PMOS mirror on vbp feeds the fixed UP sources, the amplifier's PMOS tail and its folding sources. Every NMOS mirror device uses one unit finger, 3 µm by 9 µm, and every PMOS mirror device on vbp one unit finger, 4 µm by 4 µm.
 
 ### Main branch
 
@@ -42,7 +42,7 @@ The amplifier is a single-stage folded cascode with a complementary input pair, 
 
 ### Compensation
 
-The replica loop has two high-impedance nodes, vtrim and rep, and without compensation it oscillated at tt in a step test of the schematic netlist. The Miller branch c_zero (a 50 µm by 50 µm cap_cmim) in series with r_zero (an rppd of 0.5 µm by 20 µm) from vtrim to rep makes vtrim the dominant pole and leaves the loop one integrator, with the resistor's zero for phase.
+The replica loop has two high-impedance nodes, vtrim and rep. A first choice of a series resistor and capacitor from rep to vss left both nodes as integrators, and the loop oscillated at tt in a step test of the schematic netlist. The Miller branch c_zero (a 50 µm by 50 µm cap_cmim) in series with r_zero (an rppd of 0.5 µm by 20 µm) from vtrim to rep makes vtrim the dominant pole and leaves the loop one integrator, with the resistor's zero for phase.
 
 The bench `benches/cp_step.sp` steps out down by 20 mV with UP on and measures how far the replica's error rep minus out rings past its final value, as a share of the step. The own row cp_replica_ring holds it at 30 % or less, which a second-order loop reaches near 40° of phase margin, at every corner at both supply and temperature ends. On the extracted cell the first choice of a 44 µm square c_zero rang by 30.6 % at ff_cold, 1.32 V, -40 °C (`signoff sim signoff/pll.toml cp_step`), and the 50 µm square brought that point to 16.5 %.
 
@@ -70,21 +70,47 @@ The sizes follow from this budget. An earlier set with 2 µm by 6 µm units for 
 
 ### Budget against Monte Carlo
 
-RESULTS_MC
+The Monte Carlo run is the second simulation of this figure. The bench prints the worst mismatch over the sweep, so the root mean square of the 40 samples at a point stands for the sigma there, and it reads a little high because it takes the worst of 13 sweep points. The figures come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit 5b2ad1d, read from its `spec/values.csv`, on the extracted cell.
+
+| point (tt) | budget sigma | Monte Carlo RMS of 40 samples | worst sample |
+|---|---|---|---|
+| 1.08 V, -40 °C | 0.33 % | 0.47 % | 1.17 % |
+| 1.08 V, 125 °C | 0.45 % | 0.52 % | 1.32 % (sample 31) |
+| 1.32 V, -40 °C | | 0.35 % | 0.86 % |
+| 1.32 V, 125 °C | | 0.28 % | 0.69 % |
+
+The budget was worked only at 1.08 V. At 125 °C it lies within 15 % of the Monte Carlo figure. At -40 °C it reads 30 % low. Its gm/ID values were taken at 27 °C, and it looks only at 0.9 V, while in the schematic Monte Carlo run at -40 °C the worst points lay near 0.35 V. Every point stays under the 0.6 % that the row needs.
 
 ## Results
 
-RESULTS_SIGNOFF
+The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit 5b2ad1d, on the extracted cell, except icp_ua at tt, 1.2 V, 27 °C, which came from `signoff sim signoff/pll.toml cp --corner tt --at vdd=1.2 --at temp=27` on the same build.
+
+| row | limit | worst | where | points |
+|---|---|---|---|---|
+| cp_mismatch | at most 2 % | 0.209 % | ff_cold, 1.08 V, 125 °C | 20 |
+| cp_mismatch_mc | at most 2 % | 1.32 % | tt, 1.08 V, 125 °C, sample 31 | 160 |
+| cp_restart (own) | at least 4 µA | 8.35 µA | ss_hot, 1.08 V, -40 °C | 20 |
+| cp_restart_mc (own) | at least 4 µA | 9.29 µA | tt, 1.08 V, -40 °C, sample 10 | 40 |
+| cp_replica_ring (own) | at most 30 % | 16.5 % | ff_cold, 1.32 V, -40 °C | 20 |
+
+| figure | value |
+|---|---|
+| icp_ua at tt, 1.2 V, 27 °C | 38.8 µA |
+| icp_ua over the ss_hot and ff_cold points | 34.0 µA to 43.5 µA |
+| cp.area_um2 | 7,942 µm² |
+| cp.wiring_fF | 1,639 fF |
+
+The nominal Icp is 3 % under the 40 µA design point, because the DN source runs at about 0.27 V of drain voltage while the diode mn_bias runs at its gate voltage. DRC, LVS and extraction of the cell passed in the same run.
 
 ## Fault
 
 The fault dn_width_halved halves mn_dn_src's finger count in `design/sizes.tcl` and leaves mn_dn_src_rep's. Its build remakes only the cp netlist and layout. The main DN current falls to about half, while the replica loop still sets UP to the full value.
 
-RESULTS_FAULT
+In the same run the fault was caught by cp_mismatch at all 20 points, with the faulted mismatch from 65.6 % to 66.1 % (worst at ff_cold, 1.08 V, 125 °C). The clean run's worst is 0.209 % at the same point, so the row has a margin of 1.79 points before the fault and is missed by 64 points with it.
 
 ## Layout
 
-The cell is 146.5 µm by 53.0 µm (7,762 µm², from `make layout`). It is built of one-finger units from the kit's Magic generators in six bands, NMOS at the bottom and PMOS at the top, with Metal3 tracks beside each band, Metal2 straps to the terminals, and Metal4 trunks at the left for nets between bands and for the ports.
+The cell is 146.5 µm by 54.2 µm (7,942 µm², from `make layout`). It is built of one-finger units from the kit's Magic generators in six bands, NMOS at the bottom and PMOS at the top, with Metal3 tracks beside each band, Metal2 straps to the terminals, and Metal4 trunks at the left for nets between bands and for the ports.
 
 | rows | pattern |
 |---|---|
@@ -93,4 +119,4 @@ The cell is 146.5 µm by 53.0 µm (7,762 µm², from `make layout`). It is built
 | pairs | ABAB BABA rows for the amplifier's inputs, mirror and cascodes, and interleaved rows for the DN and UP cascodes against their replicas |
 | switches | at the left end of their bands, beside the port out |
 
-Every matched row has a dummy finger at each end with all terminals on its rail. The two-row mirrors have a common centroid over both rows by point symmetry, not within each row. The amplifier's tails have one finger each and sit off the centre of their rows. The units all face the same way, so a drain to source asymmetry is not cancelled. c_zero lies over the rows, which adds wiring capacitance to vtrim (317 fF) and ibias (222 fF) among others.
+Every matched row has a dummy finger at each end with all terminals on its rail. The two-row mirrors have a common centroid over both rows by point symmetry, not within each row. The amplifier's tails have one finger each and sit off the centre of their rows. The units all face the same way, so a drain to source asymmetry is not cancelled. c_zero lies over the rows, which adds wiring capacitance to vtrim (327 fF) and ibias (230 fF) among others, in the extraction of the run above.
