@@ -11,7 +11,7 @@ vupb upb 0 0
 vdn dn 0 0
 vdnb dnb 0 {vdd}
 
-* Held output with a 20 mV step down
+* Output driven with a 20 mV step down
 vout out 0 pwl(0 0.6 1u 0.6 1.001u 0.58)
 
 x1 vdd vss ibias up upb dn dnb out cp
@@ -33,13 +33,16 @@ let away = abs(error - settled) - 1m
 meas tran settle_time when away=0 fall=last from=1.001u to=3u
 let settle_ns = 1e9 * (settle_time - 1.001u)
 
-* Print only when every measure worked
+* Print only when every measure worked and rep followed the step
 * A vector that does not exist makes the test false, so a failed measure prints no figure.
+* A replica that never follows out would show no ringing, so its run must not print one.
 if length(ring_pct) = 1
   if length(settle_ns) = 1
-    set measured
-    echo ring_pct = $&ring_pct
-    echo settle_ns = $&settle_ns
+    if abs(settled) < 2m
+      set measured
+      echo ring_pct = $&ring_pct
+      echo settle_ns = $&settle_ns
+    end
   end
 end
 

@@ -60,6 +60,10 @@ test bench_step-4.1 {a cell with no replica node fails} -body {
     verdict [run_fixture step_no_rep]
 } -result {run failed, no figure}
 
+test bench_step-4.4 {a replica that does not follow the step fails} -body {
+    verdict [run_fixture step_stuck]
+} -result {run failed, no figure}
+
 test bench_step-4.2 {a deck with a broken expression fails} -body {
     verdict [run_fixture cp_garbled]
 } -result {run failed, no figure}
