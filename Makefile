@@ -9,9 +9,20 @@ SOURCES := bin/amblo $(wildcard lib/amblo/*.tcl) design/sizes.tcl
 SCHEMATICS := $(CELLS:%=build/xschem/%.sch)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all views layout unit test clean
+TABLE_DEVICES := sg13_lv_nmos sg13_lv_pmos
+TABLE_STAMPS := $(TABLE_DEVICES:%=build/tables/gmid/%.done)
+TABLE_SOURCES := bin/amblo lib/amblo/gmid.tcl lib/amblo/corners.tcl lib/amblo/kit.tcl signoff/pll.limits.toml
 
-all: $(SCHEMATICS) $(NETLISTS) layout
+.PHONY: all tables views layout unit test clean
+
+all: tables $(SCHEMATICS) $(NETLISTS) layout
+
+# gm/ID tables at every process and temperature, one ngspice worker a core
+tables: $(TABLE_STAMPS)
+
+build/tables/gmid/%.done: $(TABLE_SOURCES)
+	bin/amblo gmid -dev $* -L 0.13:10 -out build/tables/gmid
+	touch $@
 
 # Schematic and netlist come from one amblo run
 build/xschem/%.sch build/netlist/%.spice &: $(SOURCES)

@@ -1,0 +1,6 @@
+# Limits case with a process the kit does not have
+[[corner]]
+name = "tt"
+process = "nokit"
+vdd = 1.2
+temp = 27

@@ -1,0 +1,12 @@
+# Limits case with one corner given twice
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "tt"
+process = "ss"
+vdd = 1.08
+temp = 125
