@@ -297,8 +297,8 @@ set built_pmos [amblo [list gmid -dev sg13_lv_pmos -L 0.13 -corners tt_27 -out $
 puts "gmid.test: [lindex [split [lindex $built_pmos 1] \n] end]"
 
 test gmid-build {the command writes the table of one corner} -body {
-    list [lindex $built 0] [file exists [file join $tables sg13_lv_nmos tt_27.txt]]
-} -result {0 1}
+    list [lindex $built 0] [lindex [split [lindex $built 1] \n] end] [file exists [file join $tables sg13_lv_nmos tt_27.txt]]
+} -result [list 0 "amblo: wrote 1 table to [file join $tables sg13_lv_nmos]" 1]
 
 test gmid-build-first-line {the table's first line names the command} -body {
     set channel [open [file join $tables sg13_lv_nmos tt_27.txt] r]
