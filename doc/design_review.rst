@@ -36,19 +36,19 @@ Findings of the first review
      - All 40 samples under 2 % needs a sigma of at most 0.6 %. A 20 um by 1 um NMOS pair alone gives about 3 %.
      - high
      - Long matched devices sized from a written sigma budget split among the NMOS source pair, the PMOS source pair and the amplifier's offset.
-     - The budget in doc/cp.md, compared there with the Monte Carlo sigma, and the cp_mismatch_mc row. The charge pump is sized by hand for now. The gm/ID tables to 10 um come with amblo gmid.
+     - The budget in doc/cp.md, compared there with the Monte Carlo sigma, and the cp_mismatch_mc row. The charge pump is sized by hand for now. make tables builds the gm/ID tables to 10 um, and amblo size cp, which will read them, is not written yet.
    * - 4
      - The gm/ID grid misses the worst operating points
      - VDS steps of 0.1, 0.3, 0.6 and 1.2 V refuse the UP stack at 1.08 V and interpolate across the knee.
      - high
      - Fine VDS steps from 0.025 V to 0.3 V, then 0.1 V steps, and 1.32 V.
-     - Not yet. amblo gmid and its table tests.
+     - tests/gmid.test. gmid-lookup-low-vds and gmid-lookup-high-vds refuse lookups at 0.019 V and 1.321 V, gmid-lookup-top-vds answers at 1.32 V, and gmid-grid holds the 23 VDS points from 0.025 V. Sizing the pump at 1.08 V and 0.9 V waits for amblo size cp.
    * - 5
      - Predictions keyed by corner name only
      - Rows run at 20 points while predictions existed for 5, so points were compared with the wrong prediction.
      - high
      - Predictions keyed by (corner, vdd, temp) over 25 points, and a post script that fails on a missing point.
-     - Not yet. The corner reader of amblo gmid, amblo loop's predictions and the VCO's post script.
+     - The corner reader in lib/amblo/corners.tcl, tested in tests/corners.test. corners-project-points expands the limits file into 25 points, of which 21 are distinct because four corners' own points are also end points. corners-key-temperature gives two points that differ only in temperature different keys. The predictions keyed by these points and the post script that fails on a missing point come with amblo loop and the VCO bench.
    * - 6
      - Kvco of 3 GHz/V cannot hold the band after extraction
      - A 1.8x span over 0.6 V tolerates a fast to slow ratio of 1.60, while supply and temperature alone take about 1.5 and wiring moves every frequency down.
@@ -72,7 +72,7 @@ Findings of the first review
      - The divider takes I and Q from opposite edges of the VCO's outputs, whose duty error adds to the divider's own skew.
      - medium
      - amblo budget prints the split, with 1 ps for the VCO's output pair, and a stretch row holds the VCO's output skew.
-     - Not yet. amblo budget and the vco_out_skew row.
+     - amblo budget prints the split, with 1 ps for the VCO pair and the rest for the quadrature divider, tested by budget-skew-split and budget-cli-plain in tests/budget.test. The vco_out_skew row waits for the VCO.
    * - 10
      - The vco_load_off_band fault may be uncatchable with honest margin
      - Resizing one stage's load moves one delay of several.

@@ -2,7 +2,7 @@
 
 amblo is a Tcl tool that turns the LO budget of an IQ RF-DAC into a sized, laid-out charge-pump PLL on the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim). Every figure is checked on the extracted layout from 1.08 V to 1.32 V and from -40 °C to 125 °C, over the process corners and device mismatch.
 
-Today amblo builds one cell, the charge pump `cp`, from its sizes to a signed-off layout. The other blocks of the PLL and their commands follow, and `signoff/pending` lists what is still open.
+Today amblo has the first two commands of the flow and builds one cell. `amblo budget` turns the converter's image and harmonic targets into the gain, phase and skew that the LO may lose, and `amblo gmid` writes the gm/ID tables that sizing reads. The charge pump `cp` is built from its sizes to a signed-off layout. The other blocks of the PLL and their commands follow, and `signoff/pending` lists what is still open.
 
 ## Design
 
@@ -10,6 +10,8 @@ A cell is described by two files. `lib/amblo/topology.tcl` holds its devices and
 
 | step | command | reads | writes |
 |---|---|---|---|
+| budget | `bin/amblo budget` | its options | a table on stdout |
+| tables | `make tables` | `signoff/pll.limits.toml`, the kit's models | `build/tables/gmid/DEV/CORNER.txt` |
 | views | `bin/amblo emit` | `design/sizes.tcl`, the topology | `build/xschem/cp.sch`, `build/netlist/cp.spice` |
 | layout | `make layout` | `design/sizes.tcl` | `build/gds/cp.gds` |
 | sign-off | `signoff run signoff/pll.toml` | `build/` | `build/signoff/pll/report.json` |
@@ -40,13 +42,14 @@ On a machine that has the tools, two commands are all you need.
     make
     make test
 
-`make` runs the main job. For now that builds the charge pump's schematic, netlist and layout from source. `make test` runs the unit tests, builds, and runs `signoff run signoff/pll.toml`.
+`make` runs the main job. For now that builds the gm/ID tables and the charge pump's schematic, netlist and layout from source. `make test` runs the unit tests, builds, and runs `signoff run signoff/pll.toml`.
 
 ## Make targets
 
 | target | what it does |
 |---|---|
-| `all` (default) | `build/xschem/cp.sch` and `build/netlist/cp.spice` through `bin/amblo emit`, then the layout |
+| `all` (default) | the gm/ID tables, then `build/xschem/cp.sch` and `build/netlist/cp.spice` through `bin/amblo emit`, then the layout |
+| `tables` | runs `bin/amblo gmid -L 0.13:10` for sg13_lv_nmos and sg13_lv_pmos into `build/tables/gmid` |
 | `views` | copies `build/xschem/*.sch` into `xschem/` |
 | `layout` | runs `layout/Makefile`, which writes `build/gds/cp.gds` |
 | `unit` | runs `tclsh tests/all.tcl` |
@@ -54,6 +57,103 @@ On a machine that has the tools, two commands are all you need.
 | `clean` | removes `build/` |
 
 Build products all go under `build/`, which git ignores.
+
+## amblo budget
+
+    bin/amblo budget -image_dbc 40 -hd3_dbc 40 -hd5_dbc 40 [-carrier 1.25e9] [-vco_skew_ps 1] [-gain_pct P -phase_deg D]
+
+The budget starts from the IQ RF-DAC's targets. The image follows "Digital-Intensive Up-Converters for Wireless Communication", section 5.1.3. amblo evaluates gain and phase error together as
+
+    image = 10 log10((1 + 2g cos(phi) + g^2) / (1 - 2g cos(phi) + g^2)),  g = b1/a1
+
+which is eq. 5.17 at phi = 0 and eq. 5.19 at g = 1. The gain mismatch is (a1 - b1) over the mean of a1 and b1. HD3 and HD5 follow section 6.5.2, eq. 6.6 and 6.7, for the class-B pair with A25/A50 = sqrt(2) of eq. 6.5. The command takes the same gain and phase error for all three expressions, so the amplitude error Δ of eq. 6.6 is the gain mismatch and θ is the phase error.
+
+| option | default | meaning |
+|---|---|---|
+| `-image_dbc`, `-hd3_dbc`, `-hd5_dbc` | required | rejection targets in dBc, 20 or more |
+| `-carrier` | `1.25e9` | carrier in Hz, where the phase error becomes edge skew |
+| `-vco_skew_ps` | `1` | the skew given to the VCO's output pair, in ps |
+| `-gain_pct`, `-phase_deg` | none | a pair of errors to evaluate against the targets |
+
+The command finds each limit by bisection to a relative tolerance of 1e-9. It prints the limits of each expression alone, then three rows. The first is the largest gain mismatch with no phase error and the second the largest phase error with no gain mismatch. In the third, the balanced pair, both errors are the same fraction of their single limits and every expression meets its target. Each row names the expression that binds it. The phase error then becomes skew at the carrier, phi / (2 pi f), split into 1 ps for the VCO's output pair and the rest for the quadrature divider. With `-gain_pct` and `-phase_deg` it also says, for each expression, whether that pair meets the target. Zero error prints as infinite rejection.
+
+A run on a clean clone of commit 29a110b printed this.
+
+    $ bin/amblo budget -image_dbc 40 -hd3_dbc 40 -hd5_dbc 40 -gain_pct 1 -phase_deg 1
+    amblo budget: image 40 dBc, HD3 40 dBc, HD5 40 dBc, carrier 1.25 GHz
+    solver: bisection to a relative tolerance of 1e-9
+
+    limits of each expression alone
+    expression      gain %   phase deg
+    image            2.000       1.146
+    HD3              6.000       1.146
+    HD5             10.000       1.146
+
+    case            gain %   phase deg   binds   image dBc   HD3 dBc   HD5 dBc
+    gain only        2.000       0.000   image       40.00     49.54     53.98
+    phase only       0.000       1.146   image       40.00     40.00     40.00
+    balanced         1.414       0.810   image       40.00     42.50     42.78
+
+    edge skew at 1.25 GHz
+    case           skew ps   VCO pair ps   quadrature divider ps
+    phase only       2.546         1.000                   1.546
+    balanced         1.801         1.000                   0.801
+
+    at gain 1.000 %, phase 1.000 deg
+    expression     rejection dBc   target dBc   result
+    image                  39.95           40   missed
+    HD3                    40.99           40      met
+    HD5                    41.09           40      met
+
+The thesis's point of 1° and 1 % gives 41.0 dBc of HD3 and 41.1 dBc of HD5, and misses a 40 dBc image by 0.05 dB. When a target leaves less skew than the VCO pair's share, the divider's column says "none left" and the command warns.
+
+The command stops with a message and a non-zero exit when a target is missing, is not a number, is not positive or is under 20 dBc, when the carrier is not a positive number, when an error to evaluate is negative, and when an option is unknown. Under 20 dBc a limit could leave the range where the solver brackets it, which is 100 % of gain and 30° of phase.
+
+## amblo gmid
+
+    bin/amblo gmid -dev sg13_lv_nmos [-L 0.13:10] [-corners LIST] [-limits signoff/pll.limits.toml] [-out build/tables/gmid] [-jobs N]
+
+The tables hold what a sizing step needs of a device at every corner. `amblo gmid` sweeps one device kind, with W = 1 µm and one finger, over VGS from 0 V to 1.32 V in 10 mV steps and VDS at 25 mV steps from 0.025 V to 0.3 V, 0.1 V steps from 0.4 V to 1.3 V, and 1.32 V. Source and bulk sit at ground. It runs one ngspice deck per corner, one ngspice thread each, in a run folder of its own, with as many at once as the machine has cores, and prints each corner as it finishes.
+
+| option | default | meaning |
+|---|---|---|
+| `-dev` | required | `sg13_lv_nmos` or `sg13_lv_pmos` |
+| `-L` | `0.13:10` | the standard lengths from FROM to TO in µm, out of 0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2, 3, 5, 8 and 10 |
+| `-corners` | all | table names to build, such as `tt_27,ss_m40` |
+| `-limits` | `signoff/pll.limits.toml` | where the corners come from |
+| `-out` | `build/tables/gmid` | folder of the tables |
+| `-jobs` | the number of cores | ngspice runs at once |
+
+A corner is a process at a temperature. The processes come from the `[[corner]]` tables of the limits file, and the temperatures from those corners and the `at` lists of its rows, so today there are 15 corners, tt, ss, ff, sf and fs at -40, 27 and 125 °C. A table is named after its corner, as `tt_27.txt` or `ss_m40.txt`, where m stands for minus.
+
+Each table starts with the command that wrote it and a line of column names. Every row holds L, VGS, VDS, ID/W, gm/ID, gds/ID, fT, Cgg/W, Cgd/W and Vth. A PMOS is swept with negative voltages, and its table holds magnitudes. Cgg and Cgd include the model's overlap capacitances, and fT is gm / (2 pi Cgg). Vth is the model's own threshold at the point.
+
+`::amblo::gmid::lookup` reads a table by L, VGS and VDS. It interpolates linearly between grid points, also between lengths, and refuses any point outside the grid, so a lookup at VDS = 0.019 V or 1.321 V is an error and one at 1.32 V is answered.
+
+A run on a clean clone of commit 29a110b, on two cores, printed this.
+
+    $ taskset -c 0,1 bin/amblo gmid -dev sg13_lv_nmos -L 0.13:1.0 -out /tmp/gm
+    amblo gmid: sg13_lv_nmos, 15 corners, 8 lengths, 2 workers
+    amblo gmid: tt_27 done, 1 of 15 (1.0 s)
+    amblo gmid: tt_m40 done, 2 of 15 (2.4 s)
+    amblo gmid: ss_m40 done, 3 of 15 (1.5 s)
+    amblo gmid: tt_125 done, 4 of 15 (4.3 s)
+    amblo gmid: ss_27 done, 5 of 15 (2.6 s)
+    amblo gmid: ff_m40 done, 6 of 15 (1.7 s)
+    amblo gmid: ss_125 done, 7 of 15 (4.4 s)
+    amblo gmid: ff_125 done, 8 of 15 (1.5 s)
+    amblo gmid: ff_27 done, 9 of 15 (4.6 s)
+    amblo gmid: sf_27 done, 10 of 15 (1.5 s)
+    amblo gmid: sf_m40 done, 11 of 15 (4.6 s)
+    amblo gmid: fs_m40 done, 12 of 15 (1.5 s)
+    amblo gmid: sf_125 done, 13 of 15 (4.6 s)
+    amblo gmid: fs_125 done, 14 of 15 (1.4 s)
+    amblo gmid: fs_27 done, 15 of 15 (3.9 s)
+    amblo: wrote 15 tables to /tmp/gm/sg13_lv_nmos
+
+`make tables` builds the flow's set, both devices with all 14 lengths. On a clean clone of commit 48127a3 it took 81 s of wall time and 139 s of CPU under `taskset -c 0,1`, and wrote 30 tables of 120 MB in all. The tables are build products and are never committed. A run with fewer lengths or corners into `build/tables/gmid` replaces those tables, and `make -B tables` brings back the full set.
+
+The command stops with a message and a non-zero exit when `-dev` is missing or names no MOS of the kit, when a length leaves the kit's range of 0.13 µm to 10 µm or holds no standard length, when a corner is not in the limits file, when ngspice or the kit's models are missing, and when a run fails or writes sweep data that does not cover the grid. A failed corner keeps its run folder and ngspice log under `build/tables/gmid/.run`. A table that is empty, has a word where a number belongs, lacks a row, is out of grid order or names no amblo command is refused when it is read.
 
 ## amblo emit
 
@@ -96,7 +196,9 @@ The kit minimums are 0.15 µm width and 0.13 µm length for both MOS kinds, 2 µ
 
 A test that is known to fail and not yet fixed is listed in `tests/misses`, one a line, with the test name, two spaces and the reason. The runner prints each listed miss with its result, and a listed miss that fails doesn't fail the run. When a listed miss passes, the runner says so, and you should drop it from the list.
 
-Inputs written for the tests are in `tests/cases/`, and files taken from elsewhere are in `tests/fixtures/`.
+Inputs written for the tests are in `tests/cases/`, and files taken from elsewhere are in `tests/fixtures/`. The gm/ID table cases are written by `tests/cases/gmid_cases.tcl`.
+
+`tests/gmid.test` runs ngspice. It builds one table at tt, 27 °C and L = 0.13 µm, and holds every column at VGS = VDS = 0.6 V against a second deck of its own. That deck takes gm and gds by finite differences of operating points, and Cgg and Cgd from AC gate currents at 1 MHz. The threshold is compared with a linear extrapolation at the peak gm of a sweep at VDS = 50 mV. Because those two thresholds are defined differently, they are held within 25 % and not 1 %.
 
 ## The charge pump
 
