@@ -150,7 +150,7 @@ namespace eval ::amblo::budget {
             dict set rows $case [dict create gain $gain phase $phase binds $binds]
         }
 
-        # Scale both limits together until the first expression meets its target
+        # Scale both limits down together until every expression meets its target
         set gain_limit [dict get $rows gain_only gain]
         set phase_limit [dict get $rows phase_only phase]
         set least ""

@@ -1,8 +1,8 @@
 # gm/ID table cases
-#
-# Writes the gmid_*.txt cases beside this file: tclsh tests/cases/gmid_cases.tcl
-# Every column of gmid_linear.txt is linear in L, VGS and VDS, so a linear
-# lookup between its grid points must return the formula's value exactly.
+
+# Run as tclsh tests/cases/gmid_cases.tcl to write the gmid_*.txt cases beside
+# this file. Every column of gmid_linear.txt is linear in L, VGS and VDS, so a
+# linear lookup between its grid points must return the formula's value exactly.
 
 set folder [file dirname [file normalize [info script]]]
 set header "# L_um VGS_V VDS_V ID/W_A/um gm/ID_1/V gds/ID_1/V fT_Hz Cgg/W_F/um Cgd/W_F/um Vth_V"

@@ -227,10 +227,11 @@ The cell is 7,942 µm². Its fault dn_width_halved, which halves the main DN sou
 
 | run | wall time |
 |---|---|
+| `taskset -c 0,1 bash .ci/run` on a clean clone of commit a078896, two cores | 780 s |
 | `taskset -c 0,1 bash .ci/run` on a clean clone of commit 5b2ad1d, two cores | 717 s |
-| `bash .ci/run` on the same commit, eight cores | 257 s |
+| `bash .ci/run` on commit 5b2ad1d, eight cores | 257 s |
 
-Most of it is the sign-off's spec check, which ran for 640 s on two cores. Its runs of the extracted charge pump take about 4 s each, half of it loading the kit's models.
+Most of it is the sign-off's spec check, which ran for 632 s on two cores at commit a078896. Its runs of the extracted charge pump take about 4 s each, half of it loading the kit's models. The gm/ID tables added about 80 s.
 
 ## Sign-off
 
