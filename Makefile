@@ -3,8 +3,8 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-CELLS := cp
-SOURCES := bin/amblo $(wildcard lib/amblo/*.tcl) design/sizes.tcl
+CELLS := cp lpf
+SOURCES := bin/amblo $(wildcard lib/amblo/*.tcl)
 
 SCHEMATICS := $(CELLS:%=build/xschem/%.sch)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -13,9 +13,13 @@ TABLE_DEVICES := sg13_lv_nmos sg13_lv_pmos
 TABLE_STAMPS := $(TABLE_DEVICES:%=build/tables/gmid/%.done)
 TABLE_SOURCES := bin/amblo lib/amblo/gmid.tcl lib/amblo/corners.tcl lib/amblo/kit.tcl signoff/pll.limits.toml
 
-.PHONY: all tables views layout unit test clean
+# The loop's design point, with the budgets' Kvco until the VCO is sized
+LOOP := -fref 100e6 -N 25 -bw 5e6 -pm 60 -kvco 9.5e9 -icp 40e-6
+DESIGNS := build/design/loop.tcl build/design/predictions.tcl
 
-all: tables $(SCHEMATICS) $(NETLISTS) layout
+.PHONY: all tables design views layout unit test clean
+
+all: tables design $(SCHEMATICS) $(NETLISTS) layout
 
 # gm/ID tables at every process and temperature, one ngspice worker a core
 tables: $(TABLE_STAMPS)
@@ -24,11 +28,24 @@ build/tables/gmid/%.done: $(TABLE_SOURCES)
 	bin/amblo gmid -dev $* -L 0.13:10 -out build/tables/gmid
 	touch $@
 
-# Schematic and netlist come from one amblo run
-build/xschem/%.sch build/netlist/%.spice &: $(SOURCES)
-	bin/amblo emit -cell $* -sizes design/sizes.tcl -xschem build/xschem -netlist build/netlist
+# Loop filter and predictions, rebuilt from the tables
+design: $(DESIGNS)
 
-views: $(SCHEMATICS)
+$(DESIGNS) &: $(TABLE_STAMPS) $(SOURCES)
+	bin/amblo loop $(LOOP) -out build/design
+
+# Schematic and netlist come from one amblo run, each cell from its sizes
+build/xschem/cp.sch build/netlist/cp.spice &: $(SOURCES) design/sizes.tcl
+	bin/amblo emit -cell cp -sizes design/sizes.tcl -xschem build/xschem -netlist build/netlist
+
+build/xschem/lpf.sch build/netlist/lpf.spice &: $(SOURCES) design/loop.tcl
+	bin/amblo emit -cell lpf -sizes design/loop.tcl -xschem build/xschem -netlist build/netlist
+
+# Copy the generated design files over the committed ones, then the
+# schematics, which are emitted from the committed design files
+views: $(DESIGNS)
+	cp $(DESIGNS) design/
+	$(MAKE) $(SCHEMATICS)
 	mkdir -p xschem
 	cp $(SCHEMATICS) xschem/
 

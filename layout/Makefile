@@ -10,7 +10,7 @@ LIBRARY := $(wildcard layout/lib/*.tcl)
 SIZES := design/sizes.tcl $(wildcard lib/amblo/*.tcl)
 
 .PHONY: layout
-layout: build/gds/cp.gds
+layout: build/gds/cp.gds build/gds/lpf.gds
 
 # Magic writes the views and a raw GDS; the fix adds the rppd layers. The GDS
 # goes in place only when both steps worked.
@@ -24,4 +24,17 @@ build/gds/cp.gds: layout/cp.tcl layout/fix_gds.py $(LIBRARY) $(SIZES)
 	$(PYTHON_EXE) layout/fix_gds.py build/gds/cp.magic.gds build/gds/cp.fixed.gds
 	@mv build/gds/cp.fixed.gds $@
 	@rm -f build/gds/cp.magic.gds
+	@echo "layout: wrote $@"
+
+# The filter takes its sizes from design/loop.tcl, which amblo loop writes
+build/gds/lpf.gds: layout/lpf.tcl layout/fix_gds.py layout/lib/draw.tcl layout/lib/devices.tcl design/loop.tcl $(wildcard lib/amblo/*.tcl)
+	@echo "layout: building lpf"
+	@rm -f $@ build/gds/lpf.magic.gds build/gds/lpf.fixed.gds
+	@mkdir -p build/gds build/mag/lpf
+	$(MAGIC) layout/lpf.tcl < /dev/null > build/mag/lpf.log 2>&1 || { grep '^layout:' build/mag/lpf.log; tail -n 3 build/mag/lpf.log; echo "layout: magic failed, see build/mag/lpf.log"; exit 1; }
+	@grep '^layout:' build/mag/lpf.log
+	@test -s build/gds/lpf.magic.gds || { echo "layout: magic wrote no GDS"; exit 1; }
+	$(PYTHON_EXE) layout/fix_gds.py build/gds/lpf.magic.gds build/gds/lpf.fixed.gds
+	@mv build/gds/lpf.fixed.gds $@
+	@rm -f build/gds/lpf.magic.gds
 	@echo "layout: wrote $@"

@@ -206,6 +206,22 @@ test emit-netlist-replica {the main DN source and its replica have equal sizes} 
         [expr {[dict get $main ng] eq [dict get $replica ng]}]
 } -match glob -result {*u 1 1 1}
 
+test emit-netlist-filter {the filter netlists from design/loop.tcl with its MIM unit counts} -body {
+    set out [folder filter]
+    set loop [file join $root design loop.tcl]
+    lassign [amblo [list emit -cell lpf -sizes $loop -xschem $out -netlist [file join $out net]]] status output
+    if {$status} {
+        error $output
+    }
+    set netlist [slurp [file join $out net lpf.spice]]
+    set sizes [::amblo::sizes::load $loop]
+    set c1 [line_values [device_line $netlist c1]]
+    set header ""
+    regexp -line {^\.subckt .*$} $netlist header
+    list $header [lrange [device_line $netlist r1] 0 3] [lrange [device_line $netlist c1] 0 3] \
+        [expr {[dict get $c1 m] == [dict get $sizes lpf c1 m]}] [expr {[dict get $c1 m] > 1}]
+} -result {{.subckt lpf vctrl vss} {Xr1 vctrl mid vss} {Xc1 mid vss cap_cmim} 1 1}
+
 test emit-netlist-total-width {a MOS w is the finger width times the fingers} -body {
     set sizes [::amblo::sizes::load $design]
     set entry [dict get $sizes cp mn_dn_src]

@@ -145,7 +145,7 @@ test gmid-load-empty {an empty table is refused} -body {
 
 test gmid-load-garbled {a word in a table is refused} -body {
     outcome {case gmid_garbled.txt}
-} -match glob -result "amblo: gm/ID table */gmid_garbled.txt line 7 holds 'abc', not a number"
+} -match glob -result "amblo: gm/ID table */gmid_garbled.txt line 7 is not 10 numbers: 0.13 0.60 0.3 abc *"
 
 test gmid-load-missing-row {a table with a row missing is refused} -body {
     outcome {case gmid_missing_row.txt}
@@ -153,7 +153,7 @@ test gmid-load-missing-row {a table with a row missing is refused} -body {
 
 test gmid-load-order {a table out of grid order is refused} -body {
     outcome {case gmid_out_of_order.txt}
-} -match glob -result "amblo: gm/ID table */gmid_out_of_order.txt is not in grid order"
+} -match glob -result "amblo: gm/ID table */gmid_out_of_order.txt line 4 is out of grid order"
 
 test gmid-load-command {a table that names no amblo command is refused} -body {
     outcome {case gmid_no_command.txt}

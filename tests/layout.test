@@ -201,14 +201,14 @@ test layout-fix-missing {a missing input fails} -body {
 
 puts "layout.test: generator"
 
-# Copy what the generator reads into a fresh tree, with a sizes edit
-proc tree {name edit} {
+# Copy what the generator reads into a fresh tree, with an edit of one design file
+proc tree {name edit {file sizes.tcl}} {
     set base [file join $::scratch $name]
     file mkdir $base
     foreach part {layout lib design} {
         file copy -force [file join $::root $part] $base
     }
-    set path [file join $base design sizes.tcl]
+    set path [file join $base design $file]
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -219,10 +219,10 @@ proc tree {name edit} {
     return $base
 }
 
-# Build the layout in a tree and return the exit status, the log and the GDS's presence
-proc build {base} {
-    set status [catch {exec make -C $base -f layout/Makefile 2>@1} output]
-    list $status $output [file exists [file join $base build gds cp.gds]]
+# Build one cell's layout in a tree and return the exit status, the log and the GDS's presence
+proc build {base {cell cp}} {
+    set status [catch {exec make -C $base -f layout/Makefile build/gds/$cell.gds 2>@1} output]
+    list $status $output [file exists [file join $base build gds $cell.gds]]
 }
 
 test layout-build-tools {the build has magic and make} -body {
@@ -245,6 +245,33 @@ test layout-build-small {a size under the kit's minimum stops the build and leav
     set base [tree small {{^(dict set sizes cp mn_dn_sw +\{w [0-9.]+ l )[0-9.]+} {\10.12}}]
     lassign [build $base] status output present
     list $status $present [string match "*mn_dn_sw l = 0.12 is below the kit minimum 0.13*" $output]
+} -result {1 0 1}
+
+puts "layout.test: filter generator"
+
+test layout-lpf-build {the filter builds from design/loop.tcl with its units and resistor} -body {
+    set base [tree lpf {{^$} {}} loop.tcl]
+    lassign [build $base lpf] status output present
+    list $status $present [regexp {c1 is 8 unit\(s\)} $output] [regexp {c2 is 1 unit\(s\)} $output] \
+        [regexp {r1 is 1 um by 8.395 um} $output]
+} -result {0 1 1 1 1}
+
+test layout-lpf-missing {a filter without its resistor entry stops the build and leaves no GDS} -body {
+    set base [tree lpf_missing {{^dict set sizes lpf r1 .*$} {}} loop.tcl]
+    lassign [build $base lpf] status output present
+    list $status $present [string match "*has no entry for lpf r1*" $output]
+} -result {1 0 1}
+
+test layout-lpf-oblong {oblong MIM units are refused} -body {
+    set base [tree lpf_oblong {{^(dict set sizes lpf c2 \{w [0-9.]+ l )[0-9.]+} {\140}} loop.tcl]
+    lassign [build $base lpf] status output present
+    list $status $present [string match "*c2 units are * um by 40 um, the array takes square units*" $output]
+} -result {1 0 1}
+
+test layout-lpf-row {a C2 that fills the bottom row is refused} -body {
+    set base [tree lpf_row {{^(dict set sizes lpf c2 \{w [0-9.]+ l [0-9.]+ m )[0-9]+} {\15}} loop.tcl]
+    lassign [build $base lpf] status output present
+    list $status $present [string match "*C2 fills the bottom row*" $output]
 } -result {1 0 1}
 
 cleanupTests

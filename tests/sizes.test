@@ -87,7 +87,10 @@ puts "sizes.test: kit minimums"
 set limits {
     mn_least    sg13_lv_nmos {w 0.15 l 0.13 ng 1}
     mp_least    sg13_lv_pmos {w 0.15 l 0.13 ng 1}
-    c_least     cap_cmim     {w 2 l 2}
+    c_least     cap_cmim     {w 2 l 2 m 1}
+    c_units     cap_cmim     {w 2 l 2 m 8}
+    c_nounits   cap_cmim     {*: edge c_nounits m = 0 is below the kit minimum 1}
+    c_halfunit  cap_cmim     {*: edge c_halfunit m = '1.5' is not an integer (kit minimum 1)}
     r_least     rppd         {w 0.5 l 0.5 b 0}
     mn_narrow   sg13_lv_nmos {*: edge mn_narrow w = 0.149 is below the kit minimum 0.15}
     mn_short    sg13_lv_nmos {*: edge mn_short l = 0.129 is below the kit minimum 0.13}
@@ -104,6 +107,7 @@ set limits {
     r_bends     rppd         {*: edge r_bends b = '-1' is not an integer (kit minimum 0)}
     mn_nong     sg13_lv_nmos {*: edge mn_nong has no ng (kit minimum 1)}
     mn_nf       sg13_lv_nmos {*: edge mn_nf (sg13_lv_nmos) has unknown key nf, expected w, l, ng}
+    mn_m        sg13_lv_nmos {*: edge mn_m (sg13_lv_nmos) has unknown key m, expected w, l, ng}
 }
 foreach {name kind expected} $limits {
     test sizes-limit-$name "$name as $kind" -body {

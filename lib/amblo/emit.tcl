@@ -50,7 +50,7 @@ namespace eval ::amblo::emit {
                 set fields [list name=$name model=$model \
                     w=[micron [dict get $parameters w]] \
                     l=[micron [dict get $parameters l]] \
-                    m=1 spiceprefix=X]
+                    m=[dict get $parameters m] spiceprefix=X]
             }
             res {
                 set fields [list name=$name \

@@ -420,39 +420,30 @@ namespace eval ::amblo::gmid {
         }
 
         # Read the rows and the grid they span
-        set data {}
-        set lengths {}
-        set vgs_list {}
-        set vds_list {}
-        set number 2
-        foreach line [lrange $lines 2 end] {
-            incr number
-            if {[llength $line] != [llength $columns]} {
-                error "amblo: gm/ID table $path line $number has [llength $line] fields, expected [llength $columns]"
-            }
-            foreach field $line {
-                if {![string is double -strict $field] || [string match -nocase *n* $field]} {
-                    error "amblo: gm/ID table $path line $number holds '$field', not a number"
-                }
-            }
-            lassign $line length vgs vds
-            foreach {value list} [list $length lengths $vgs vgs_list $vds vds_list] {
-                if {[lsearch -real [set $list] $value] < 0} {
-                    lappend $list $value
-                }
-            }
-            lappend data $line
-        }
+        # Each row is scanned in one call, and a row with any letter but e is
+        # refused, which keeps out inf, nan and words that scan would pass.
+        set data [lrange $lines 2 end]
         if {[llength $data] == 0} {
             error "amblo: gm/ID table $path has no rows"
         }
+        set format [string repeat "%g " [llength $columns]]%s
+        set seen [dict create l {} vgs {} vds {}]
+        set number 2
+        foreach line $data {
+            incr number
+            set count [scan $line $format l vgs vds a b c d e f g extra]
+            if {$count != [llength $columns] || [regexp {[^-+.0-9eE \t]} $line]} {
+                error "amblo: gm/ID table $path line $number is not [llength $columns] numbers: $line"
+            }
+            dict set seen l $l 1
+            dict set seen vgs $vgs 1
+            dict set seen vds $vds 1
+        }
+        set lengths [lsort -real [dict keys [dict get $seen l]]]
+        set vgs_list [lsort -real [dict keys [dict get $seen vgs]]]
+        set vds_list [lsort -real [dict keys [dict get $seen vds]]]
 
         # Check that the rows run L, then VDS, then VGS, over the full grid
-        foreach list {lengths vgs_list vds_list} {
-            if {[set $list] ne [lsort -real [set $list]]} {
-                error "amblo: gm/ID table $path is not in grid order"
-            }
-        }
         set expected [expr {[llength $lengths] * [llength $vds_list] * [llength $vgs_list]}]
         if {[llength $data] != $expected} {
             error "amblo: gm/ID table $path has [llength $data] rows, its grid has $expected"
@@ -461,7 +452,7 @@ namespace eval ::amblo::gmid {
         foreach length $lengths {
             foreach vds $vds_list {
                 foreach vgs $vgs_list {
-                    lassign [lindex $data $index] l g d
+                    scan [lindex $data $index] "%g %g %g" l g d
                     if {$l != $length || $g != $vgs || $d != $vds} {
                         error "amblo: gm/ID table $path line [expr {$index + 3}] is out of grid order"
                     }

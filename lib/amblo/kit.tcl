@@ -26,13 +26,15 @@ namespace eval ::amblo::kit {
     # The layout rules allow a MIM of 1.14 um width (section 6.11 MIM, rule
     # MIM.a), but the kit's Magic generator clamps anything under 2 um to 2 um,
     # so 2 um is the minimum that lays out as sized.
+    # A MIM may give a count m of equal units in parallel, one when it gives none.
     dict set devices cap_cmim [dict create \
         class cap \
         symbol sg13g2_pr/cap_cmim.sym \
         model cap_cmim \
         pins {c0 c1} \
-        minimum {w 2.0 l 2.0} \
-        integers {}]
+        minimum {w 2.0 l 2.0 m 1} \
+        integers {m} \
+        defaults {m 1}]
 
     # Poly resistor
     # Width 0.5 um from section 6.3 Rppd, rule Rppd.a. Length 0.5 um is the

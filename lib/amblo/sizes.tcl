@@ -61,6 +61,15 @@ namespace eval ::amblo::sizes {
         set minimum [dict get $facts minimum]
         set integers [dict get $facts integers]
 
+        # Fill the keys that the kind lets an entry leave out
+        if {[dict exists $facts defaults]} {
+            dict for {key value} [dict get $facts defaults] {
+                if {![dict exists $given $key]} {
+                    dict set given $key $value
+                }
+            }
+        }
+
         # Take plain decimals only, so that NaN, Inf and hex are refused
         set decimal {^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$}
 

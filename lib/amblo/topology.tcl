@@ -53,6 +53,15 @@ namespace eval ::amblo::topology {
         {c_zero         cap_cmim     {rzm vtrim}}
     }
 
+    # Loop filter: R in series with C1 from vctrl to vss, and C2 across them.
+    # Each MIM's top plate comes first, and its bottom plate lies on vss.
+    dict set cells lpf ports {vctrl vss}
+    dict set cells lpf devices {
+        {r1 rppd     {vctrl mid vss}}
+        {c1 cap_cmim {mid vss}}
+        {c2 cap_cmim {vctrl vss}}
+    }
+
     # Return one field of a cell, refusing an unknown cell
     proc cell {name field} {
         variable cells
