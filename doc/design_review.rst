@@ -1,10 +1,11 @@
 Design review findings
 ======================
 
-This table follows the findings of the design review of the plan, one row each,
-with the test or run that covers each one now. Where nothing covers a finding
-yet, the row says "not yet" and names the work item that will. The second part
-lists the cases of the second review of the plan.
+These tables follow the findings of the design review of the plan, one row
+each, with the test or run that covers each one now. Where nothing covers a
+finding yet, the row says "not yet" and names the work item that will. The
+second table holds the findings of the review of the revised plan, and the
+last part lists the cases of the second review of the first plan.
 
 Findings of the first review
 ----------------------------
@@ -24,7 +25,7 @@ Findings of the first review
      - At 2 MHz vctrl slews at 3.47 us/V at ss_hot, and a 0.25 V start error locks in about 2.2 us. A precharge from vdd/2 moves the wrong way at both extremes.
      - high
      - Loop at 4 MHz with Icp of 40 uA, precharge from a replica of the V-to-I converter, and a lock-time prediction with a warning above 2 us.
-     - Not yet. amblo loop (lock-time prediction) and the lock bench at the top level.
+     - amblo loop predicts the lock time at every point and warns above 1.5 us. tests/loop.test holds the prediction against a hand calculation at 5 MHz (loop-lock-hand, 0.979 us) and the warning just past and just inside 1.5 us (loop-warning-past, loop-warning-inside). The design runs at 5 MHz, where the slowest predicted lock is 1.29 us. The lock bench at the top level is not built yet.
    * - 2
      - The dn_width_halved fault is cancelled by the replica
      - With one size entry shared by the main and replica DN sources, halving it halves both, and the replica loop restores UP = DN.
@@ -48,7 +49,7 @@ Findings of the first review
      - Rows run at 20 points while predictions existed for 5, so points were compared with the wrong prediction.
      - high
      - Predictions keyed by (corner, vdd, temp) over 25 points, and a post script that fails on a missing point.
-     - The corner reader in lib/amblo/corners.tcl, tested in tests/corners.test. corners-project-points expands the limits file into 25 points, of which 21 are distinct because four corners' own points are also end points. corners-key-temperature gives two points that differ only in temperature different keys. The predictions keyed by these points and the post script that fails on a missing point come with amblo loop and the VCO bench.
+     - The corner reader in lib/amblo/corners.tcl, tested in tests/corners.test. corners-project-points expands the limits file into 25 points, of which 21 are distinct because four corners' own points are also end points. corners-key-temperature gives two points that differ only in temperature different keys. amblo loop writes design/predictions.tcl keyed by these points. In tests/loop.test, loop-predictions-missing fails on a point without a prediction, and loop-predictions-temperature finds different predictions at two points that differ only in temperature. The post scripts of the benches, which will read the predictions, are not written yet.
    * - 6
      - Kvco of 3 GHz/V cannot hold the band after extraction
      - A 1.8x span over 0.6 V tolerates a fast to slow ratio of 1.60, while supply and temperature alone take about 1.5 and wiring moves every frequency down.
@@ -66,7 +67,7 @@ Findings of the first review
      - At 10 uA the 11.3 kOhm filter resistor alone gives 2.2 ps.
      - medium
      - Icp of 40 uA, a thermal noise source for the resistor at the corner's temperature, and the split printed by amblo loop.
-     - Not yet. amblo loop and the jitter bench.
+     - amblo loop prints the jitter split among the resistor, the pump, the VCO and the V-to-I converter at each point, with the resistor's thermal noise at the point's temperature. tests/loop.test holds the resistor's share against a second integration (loop-resistor-second), against the plan's 1.1 ps at 4 MHz within 25 % (loop-resistor-plan, 1.29 ps), unchanged when the crossover moves (loop-resistor-crossover) and with the root of the temperature (loop-resistor-temperature). The jitter bench is not built yet.
    * - 9
      - The skew budget is spent twice
      - The divider takes I and Q from opposite edges of the VCO's outputs, whose duty error adds to the divider's own skew.
@@ -85,6 +86,50 @@ Findings of the first review
      - medium
      - Stop at lock plus 20 cycles, or at 3.5 us.
      - Not yet. The lock bench.
+
+Findings of the review of the revised plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 20 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The ring's start from rest is undecided
+     - With en low the symmetric ring starts at a time set by rounding error, while UP drives vctrl toward the rail.
+     - high
+     - Pull one node of a stage low while en is low, start the vco bench from the DC point, and make the divider follow the VCO at vctrl = vdd.
+     - Not yet. The VCO, its bench and the divider.
+   * - 13
+     - The lock bench cannot stop at 3.5 us within the CI budget
+     - A 3.5 us run at 20 ps costs 13 to 16 CPU minutes, and five runs pass 60 minutes with the rest.
+     - high
+     - Stop at lock plus 20 cycles or at 2.2 us, warn above 1.5 us predicted, and give each run 10 minutes.
+     - amblo loop warns when a point's predicted lock passes 1.5 us, tested just past and just inside the threshold by loop-warning-past and loop-warning-inside, and for the 2 MHz request by loop-command-slow in tests/loop.test. The lock bench is not built yet.
+   * - 14
+     - A linearised converter does not give 4 to 10 GHz/V
+     - Source degeneration keeps an offset of 0.24 to 0.48 V, so Kvco is 7.3 to 10.9 GHz/V and the filter needs 54 to 64 pF.
+     - high
+     - Budgets carry 8.9 to 10.6 GHz/V and the area plan 66,000 to 73,000 um2.
+     - The Makefile passes -kvco 9.5e9. amblo loop then sizes 57.5 pF of filter, and the lpf cell is 45,029 um2 with 38,252 um2 of MIM. The band and Kvco rows wait for the VCO.
+   * - 15
+     - The slow edge loses its 10 % margin to extraction
+     - 3.71 GHz before layout times the stand-in's 18 % loss is 3.04 GHz, under the 3.08 GHz target.
+     - medium
+     - Widen the top feed source and size against the extracted ring with the divider's clock input.
+     - Not yet. amblo size vco and the vco_band_high row.
+   * - 16
+     - amblo loop and amblo size vco read each other's output
+     - A clean build and a build on the committed files give different filters.
+     - medium
+     - loop never reads what size writes, the target Kvco is an explicit option, and per-point predictions are never fed back.
+     - amblo loop reads only its options, the limits file and the gm/ID tables. loop-command-independent in tests/loop.test changes design/sizes.tcl and adds a VCO's Kvco to the predictions, and the command's output and files stay the same. The [[rebuilt]] entries of signoff/pll.toml hold design/loop.tcl and design/predictions.tcl equal to a clean build.
 
 Cases of the second review
 --------------------------

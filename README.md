@@ -2,7 +2,7 @@
 
 amblo is a Tcl tool that turns the LO budget of an IQ RF-DAC into a sized, laid-out charge-pump PLL on the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim). Every figure is checked on the extracted layout from 1.08 V to 1.32 V and from -40 °C to 125 °C, over the process corners and device mismatch.
 
-Today amblo has the first two commands of the flow and builds one cell. `amblo budget` turns the converter's image and harmonic targets into the gain, phase and skew that the LO may lose, and `amblo gmid` writes the gm/ID tables that sizing reads. The charge pump `cp` is built from its sizes to a signed-off layout. The other blocks of the PLL and their commands follow, and `signoff/pending` lists what is still open.
+Today amblo has the first three commands of the flow and builds two cells. `amblo budget` turns the converter's image and harmonic targets into the gain, phase and skew that the LO may lose. `amblo gmid` writes the gm/ID tables that sizing reads, and `amblo loop` sizes the loop filter and predicts the loop at every corner point. The charge pump `cp` and the loop filter `lpf` are built from their sizes to laid-out cells that pass DRC, LVS and extraction. The other blocks of the PLL and their commands follow, and `signoff/pending` lists what is still open.
 
 ## Design
 
@@ -12,11 +12,12 @@ A cell is described by two files. `lib/amblo/topology.tcl` holds its devices and
 |---|---|---|---|
 | budget | `bin/amblo budget` | its options | a table on stdout |
 | tables | `make tables` | `signoff/pll.limits.toml`, the kit's models | `build/tables/gmid/DEV/CORNER.txt` |
-| views | `bin/amblo emit` | `design/sizes.tcl`, the topology | `build/xschem/cp.sch`, `build/netlist/cp.spice` |
-| layout | `make layout` | `design/sizes.tcl` | `build/gds/cp.gds` |
+| loop | `make design`, which runs `bin/amblo loop` | the tables, `signoff/pll.limits.toml` | `build/design/loop.tcl`, `build/design/predictions.tcl` |
+| views | `bin/amblo emit` | `design/sizes.tcl` for cp, `design/loop.tcl` for lpf, the topology | `build/xschem/CELL.sch`, `build/netlist/CELL.spice` |
+| layout | `make layout` | the same design files | `build/gds/cp.gds`, `build/gds/lpf.gds` |
 | sign-off | `signoff run signoff/pll.toml` | `build/` | `build/signoff/pll/report.json` |
 
-The schematics in `xschem/` are generated and committed. Each one's first line names the command that wrote it. Sign-off rebuilds them and fails when a committed schematic differs from the fresh one by a single byte, so you refresh them with `make views` and never edit them by hand.
+The schematics in `xschem/` and the files `design/loop.tcl` and `design/predictions.tcl` are generated and committed. Each one's first line names the command that wrote it. Sign-off rebuilds them and fails when a committed file differs from the fresh one by a single byte, so you refresh them with `make views` and never edit them by hand. `design/sizes.tcl` holds the charge pump's sizes and is still written by hand until `amblo size cp` exists.
 
 ## Setting up
 
@@ -42,16 +43,17 @@ On a machine that has the tools, two commands are all you need.
     make
     make test
 
-`make` runs the main job. For now that builds the gm/ID tables and the charge pump's schematic, netlist and layout from source. `make test` runs the unit tests, builds, and runs `signoff run signoff/pll.toml`.
+`make` runs the main job. For now that builds the gm/ID tables, the loop's design files, and the schematic, netlist and layout of the charge pump and the loop filter from source. `make test` runs the unit tests, builds, and runs `signoff run signoff/pll.toml`.
 
 ## Make targets
 
 | target | what it does |
 |---|---|
-| `all` (default) | the gm/ID tables, then `build/xschem/cp.sch` and `build/netlist/cp.spice` through `bin/amblo emit`, then the layout |
+| `all` (default) | the gm/ID tables, the loop's design files, each cell's schematic and netlist through `bin/amblo emit`, then the layouts |
 | `tables` | runs `bin/amblo gmid -L 0.13:10` for sg13_lv_nmos and sg13_lv_pmos into `build/tables/gmid` |
-| `views` | copies `build/xschem/*.sch` into `xschem/` |
-| `layout` | runs `layout/Makefile`, which writes `build/gds/cp.gds` |
+| `design` | runs `bin/amblo loop -fref 100e6 -N 25 -bw 5e6 -pm 60 -kvco 9.5e9 -icp 40e-6 -out build/design` |
+| `views` | copies `build/design/*.tcl` into `design/`, then emits and copies the schematics into `xschem/` |
+| `layout` | runs `layout/Makefile`, which writes `build/gds/cp.gds` and `build/gds/lpf.gds` |
 | `unit` | runs `tclsh tests/all.tcl` |
 | `test` | runs `unit`, then `all`, then `signoff run signoff/pll.toml` |
 | `clean` | removes `build/` |
@@ -155,6 +157,92 @@ A run on a clean clone of commit 29a110b, on two cores, printed this.
 
 The command stops with a message and a non-zero exit when `-dev` is missing or names no MOS of the kit, when a length leaves the kit's range of 0.13 µm to 10 µm or holds no standard length, when a corner is not in the limits file, when ngspice or the kit's models are missing, and when a run fails or writes sweep data that does not cover the grid. A failed corner keeps its run folder and ngspice log under `build/tables/gmid/.run`. A table that is empty, has a word where a number belongs, lacks a row, is out of grid order or names no amblo command is refused when it is read.
 
+## amblo loop
+
+    bin/amblo loop -fref 100e6 -N 25 -bw 5e6 -pm 60 [-kvco 9.5e9] [-icp 40e-6] [-limits FILE] [-tables DIR] [-out design]
+
+The loop is a type-II, third-order loop with a passive filter, R in series with the large C1 and the small C2 across both. `amblo loop` takes the reference, the divide ratio, the crossover, the phase margin, the target Kvco and Icp, and sizes R, C1 and C2 with T1 = (sec PM - tan PM)/wc and T2 = 1/(wc^2 T1).
+
+    C1 + C2 = Icp Kvco / (N wc^2) * sqrt((1 + (wc T2)^2) / (1 + (wc T1)^2)),  Kvco in Hz/V
+    C2 = (C1 + C2) T1/T2,  R = T2/C1
+
+| option | default | meaning |
+|---|---|---|
+| `-fref`, `-N`, `-bw`, `-pm` | required | reference in Hz, divide ratio, crossover in Hz, phase margin in degrees |
+| `-kvco` | estimated | target Kvco in Hz/V, the geometric mean over the points |
+| `-icp` | `40e-6` | pump current in A |
+| `-limits` | `signoff/pll.limits.toml` | where the points come from |
+| `-tables` | `build/tables/gmid` | the gm/ID tables |
+| `-out` | `design` | folder for `loop.tcl` and `predictions.tcl` |
+
+The filter is then drawn from kit devices. R is an rppd 1 µm wide, whose length gives R at typ and 27 °C with the kit's sheet resistance, end resistance and width offset. C1 and C2 are square cap_cmim units of at most 70 µm a side, as few as hold each value. The sizes go into `design/loop.tcl` as the cell `lpf`, beside the loop's values.
+
+For each distinct point of the limits file, the command predicts the crossover, the phase margin with and without the PFD's sampling lag of half a reference period, the lock time and the jitter split. It writes them to `design/predictions.tcl`, keyed by corner, vdd and temperature. The limits file's 25 points hold 21 distinct keys, because four corners' own points are also end points. Each point uses the drawn filter at its res and cap corner and temperature.
+
+Until the VCO, PFD, pump and converter are sized, several inputs are estimates, and the predictions file lists each one. Each point's Kvco is the target scaled by a ring speed index from the gm/ID tables. The index is the drive current of both devices at L = 0.13 µm and VGS = VDS = vdd, over vdd times their gate capacitance. Each point's Icp is the target times the corner's ibias_scale. The lock time is the slew of a 0.25 V start error at a mean pump duty of 0.56, then 5.3 time constants 1/(zeta wn). The jitter integrates each source's phase noise from 10 kHz to 100 MHz. The filter resistor's thermal noise is taken at the point's temperature. The other three sources are estimates: the pump's channel noise during a 150 ps reset, a ring with a figure of merit of -158 dB at 0.64 mW, and a converter with 5 kΩ of input noise resistance and a 1 MHz flicker corner.
+
+Without `-kvco`, the command estimates the Kvco that the band needs and says so. It takes each point's curve as linear from an offset and scaled by its speed index. The slowest point must then reach 3.08 GHz at 0.9 V, and the fastest must stay under 1.98 GHz at 0.3 V. The Makefile passes `-kvco 9.5e9`, inside the budgets' 8.9 to 10.6 GHz/V, until the VCO is sized. `amblo loop` never reads `design/sizes.tcl` or what a VCO sizing writes, so the build has no cycle.
+
+A run on a clean clone of commit ee1e76e, after `make tables`, printed this.
+
+    $ bin/amblo loop -fref 100e6 -N 25 -bw 5e6 -pm 60 -kvco 9.5e9 -icp 40e-6 -out /tmp/s3/out5
+    amblo loop: fref 100 MHz, N 25, crossover 5 MHz, phase margin 60 deg
+    Icp 40 uA, Kvco 9.500 GHz/V (given)
+
+    filter          designed built, typ 27C   drawn as
+    R             2226.7 ohm     2226.8 ohm   rppd 1 um wide, 8.395 um long
+    C1             53.350 pF      53.344 pF   8 cap_cmim of 66.62 um by 66.62 um
+    C2              4.127 pF       4.127 pF   1 cap_cmim of 52.40 um by 52.40 um
+    C1 + C2        57.477 pF      57.471 pF   38252 um2 of MIM
+
+    point                Kvco    Icp     fc     PM     PM   lock   jitter ps
+                        GHz/V     uA    MHz    deg   +PFD     us       R    CP   VCO   V-I  total
+    tt 1.2 27            9.82   40.0   5.15   60.0   50.7  0.968    2.02  0.30  2.26  4.03   5.05
+    tt 1.08 -40          8.07   40.0   4.31   59.7   51.9  1.041    1.61  0.25  2.46  3.21   4.36
+    tt 1.08 125          7.86   40.0   4.29   59.8   52.0  1.043    2.08  0.32  2.47  4.11   5.23
+    tt 1.32 -40         12.00   40.0   6.11   59.5   48.5  0.910    1.97  0.29  2.10  3.97   4.91
+    tt 1.32 125         10.58   40.0   5.57   59.8   49.8  0.939    2.41  0.36  2.19  4.80   5.81
+    ss_hot 1.08 125      6.32   36.0   3.42   59.6   53.5  1.289    1.96  0.30  2.76  3.79   5.09
+    ss_hot 1.08 -40      6.52   36.0   3.45   59.5   53.3  1.286    1.53  0.23  2.75  2.97   4.33
+    ss_hot 1.32 -40     10.02   36.0   5.04   59.6   50.5  1.110    1.89  0.28  2.31  3.72   4.78
+    ss_hot 1.32 125      8.74   36.0   4.55   59.8   51.6  1.149    2.31  0.34  2.42  4.48   5.60
+    ff_cold 1.32 -40    14.43   44.0   7.32   59.6   46.5  0.750    2.05  0.30  1.90  4.28   5.12
+    ff_cold 1.08 -40    10.04   44.0   5.32   59.7   50.1  0.848    1.71  0.26  2.21  3.52   4.50
+    ff_cold 1.08 125     9.63   44.0   5.22   59.7   50.3  0.854    2.19  0.34  2.23  4.46   5.46
+    ff_cold 1.32 125    12.67   44.0   6.65   59.9   47.9  0.775    2.52  0.38  1.99  5.16   6.09
+    sf_cold 1.08 -40     7.87   44.0   4.19   59.6   52.0  1.054    1.52  0.23  2.49  3.18   4.32
+    sf_cold 1.08 125     7.68   44.0   4.18   59.6   52.1  1.055    1.96  0.30  2.49  4.07   5.17
+    sf_cold 1.32 -40    11.66   44.0   5.93   59.7   49.0  0.920    1.85  0.27  2.12  3.91   4.83
+    sf_cold 1.32 125    10.34   44.0   5.43   59.9   50.1  0.948    2.27  0.34  2.21  4.75   5.72
+    fs_hot 1.32 125     10.88   36.0   5.65   59.8   49.6  0.935    2.58  0.38  2.17  4.90   5.96
+    fs_hot 1.08 -40      8.42   36.0   4.43   59.7   51.8  1.030    1.74  0.26  2.42  3.30   4.46
+    fs_hot 1.08 125      8.10   36.0   4.36   59.8   51.9  1.036    2.22  0.34  2.45  4.19   5.35
+    fs_hot 1.32 -40     12.48   36.0   6.26   59.5   48.2  0.904    2.11  0.31  2.07  4.07   5.04
+
+    lowest crossover 3.42 MHz at ss_hot 1.08 125, where lock takes 1.289 us
+    estimated until the blocks are sized: each point's Kvco and Icp, the start error of 0.25 V, and the noise of the pump, VCO and V-to-I converter
+    amblo: wrote /tmp/s3/out5/loop.tcl
+    amblo: wrote /tmp/s3/out5/predictions.tcl
+
+The same run at the example session's 2 MHz printed this, with its 21 point rows left out here. It needs 359 pF of filter, and its slow lock warns at every point.
+
+    $ bin/amblo loop -fref 100e6 -N 25 -bw 2e6 -pm 60 -kvco 9.5e9 -out /tmp/s3/out2
+    amblo loop: fref 100 MHz, N 25, crossover 2 MHz, phase margin 60 deg
+    Icp 40 uA, Kvco 9.500 GHz/V (given)
+
+    filter          designed built, typ 27C   drawn as
+    R              890.7 ohm      890.8 ohm   rppd 1 um wide, 3.195 um long
+    C1            333.438 pF     333.415 pF   46 cap_cmim of 69.46 um by 69.46 um
+    C2             25.791 pF      25.791 pF   4 cap_cmim of 65.51 um by 65.51 um
+    C1 + C2       359.229 pF     359.206 pF   239102 um2 of MIM
+    ...
+    estimated until the blocks are sized: each point's Kvco and Icp, the start error of 0.25 V, and the noise of the pump, VCO and V-to-I converter
+    amblo: warning: predicted lock time exceeds 1.5 us at 21 of 21 points, worst 6.175 us at ss_hot 1.08 125
+    amblo: wrote /tmp/s3/out2/loop.tcl
+    amblo: wrote /tmp/s3/out2/predictions.tcl
+
+The command stops with a message and a non-zero exit, and writes nothing, when an option is missing or unknown, when a number is not a number, when N is not a positive whole number, when the crossover is above fref/10, when the phase margin is not between 0° and 90°, when Kvco or Icp is not positive, when a gm/ID table it needs is missing, and when R is too small for an rppd. It warns when a point's predicted lock time passes 1.5 µs, which keeps a 25 % margin on the lock row.
+
 ## amblo emit
 
     bin/amblo emit [-cell cp] [-sizes design/sizes.tcl] [-xschem DIR] [-netlist DIR]
@@ -222,6 +310,16 @@ The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` 
 | cp_replica_ring, 20 points | at most 30 % | 16.5 % | ff_cold, 1.32 V, -40 °C |
 
 The cell is 7,942 µm². Its fault dn_width_halved, which halves the main DN source, was caught with a mismatch of 65.6 % to 66.1 %.
+
+## The loop filter
+
+The loop filter `lpf` holds R in rppd, and C1 and C2 as arrays of cap_cmim units, sized by `amblo loop` into `design/loop.tcl`. `doc/lpf.md` describes its layout.
+
+| port | direction | description |
+|---|---|---|
+| vctrl | analog | the control voltage, the pump's output and the VCO's input |
+| vss | supply | the MIMs' bottom plates and the resistor's substrate ring |
+
 
 ## CI time
 
