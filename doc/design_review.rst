@@ -37,7 +37,7 @@ Findings of the first review
      - All 40 samples under 2 % needs a sigma of at most 0.6 %. A 20 um by 1 um NMOS pair alone gives about 3 %.
      - high
      - Long matched devices sized from a written sigma budget split among the NMOS source pair, the PMOS source pair and the amplifier's offset.
-     - The budget in doc/cp.md, compared there with the Monte Carlo sigma, and the cp_mismatch_mc row. The charge pump is sized by hand for now. make tables builds the gm/ID tables to 10 um, and amblo size cp, which will read them, is not written yet.
+     - The budget in doc/cp.md, compared there with the Monte Carlo sigma, and the cp_mismatch_mc row. The charge pump's sizes are set in design/sizes.tcl for now, and not by amblo size cp. make tables builds the gm/ID tables to 10 um, and amblo size cp, which will read them, is not written yet.
    * - 4
      - The gm/ID grid misses the worst operating points
      - VDS steps of 0.1, 0.3, 0.6 and 1.2 V refuse the UP stack at 1.08 V and interpolate across the knee.

@@ -10,11 +10,11 @@ namespace eval ::amblo::loop {
     variable band {low 2.2e9 high 2.8e9 margin 0.1 vlow 0.3 vhigh 0.9}
 
     # Kit facts for the filter's devices
-    # rppd: sheet resistance by corner, its temperature coefficients, the end
-    # resistance of 35 ohm um per end, and a width 0.012 um wider than drawn
-    # (0.006 um from the subcircuit and 0.006 um more from the model's xw);
-    # cap_cmim: 1.5 fF/um2 and 0.04 fF/um of edge, scaled by the corner. All
-    # come from the kit's model files.
+    # The rppd has a sheet resistance for each corner, two temperature
+    # coefficients, 35 ohm um of end resistance at each end, and a width
+    # 0.012 um wider than drawn, 0.006 um from the subcircuit and 0.006 um more
+    # from the model's xw. The cap_cmim has 1.5 fF/um2 and 0.04 fF/um of edge,
+    # scaled by its corner. All come from the kit's model files.
     variable kit {
         rsh {typ 260.0 bcs 234.0 wcs 286.0}
         tc1 170e-6 tc2 0.4e-6 tc1_end -950e-6 end 35.0 dw 0.012

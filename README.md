@@ -17,7 +17,7 @@ A cell is described by two files. `lib/amblo/topology.tcl` holds its devices and
 | layout | `make layout` | the same design files | `build/gds/cp.gds`, `build/gds/lpf.gds` |
 | sign-off | `signoff run signoff/pll.toml` | `build/` | `build/signoff/pll/report.json` |
 
-The schematics in `xschem/` and the files `design/loop.tcl` and `design/predictions.tcl` are generated and committed. Each one's first line names the command that wrote it. Sign-off rebuilds them and fails when a committed file differs from the fresh one by a single byte, so you refresh them with `make views` and never edit them by hand. `design/sizes.tcl` holds the charge pump's sizes and is still written by hand until `amblo size cp` exists.
+The schematics in `xschem/` and the files `design/loop.tcl` and `design/predictions.tcl` are generated and committed. Each one's first line names the command that wrote it. Sign-off rebuilds them and fails when a committed file differs from the fresh one by a single byte, so you refresh them with `make views` and never edit them. `design/sizes.tcl` holds the charge pump's sizes, which no amblo command writes until `amblo size cp` exists.
 
 ## Setting up
 
