@@ -320,16 +320,28 @@ The loop filter `lpf` holds R in rppd, and C1 and C2 as arrays of cap_cmim units
 | vctrl | analog | the control voltage, the pump's output and the VCO's input |
 | vss | supply | the MIMs' bottom plates and the resistor's substrate ring |
 
+The results below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit 150dda1. The filter has no spec row of its own, and the loop rows wait for the loop bench.
+
+| check | result |
+|---|---|
+| drc | no violation |
+| lvs | 3 devices and 2 ports match |
+| pex | 119.9 fF of wiring |
+| area | 45,039 µm², of which 38,252 µm² is MIM |
+| fault filter_resistor_open | caught by lvs, where mid split into c1's top plates and the resistor's lower end |
+
+The plan gave 36,000 to 43,000 µm² of MIM for Kvco of 8.9 to 10.6 GHz/V. At 9.5 GHz/V the cell holds 38,252 µm² of MIM in 45,039 µm².
 
 ## CI time
 
 | run | wall time |
 |---|---|
+| `taskset -c 0,1 bash .ci/run` on a clean clone of commit 150dda1, two cores | 850 s |
 | `taskset -c 0,1 bash .ci/run` on a clean clone of commit a078896, two cores | 780 s |
 | `taskset -c 0,1 bash .ci/run` on a clean clone of commit 5b2ad1d, two cores | 717 s |
 | `bash .ci/run` on commit 5b2ad1d, eight cores | 257 s |
 
-Most of it is the sign-off's spec check, which ran for 632 s on two cores at commit a078896. Its runs of the extracted charge pump take about 4 s each, half of it loading the kit's models. The gm/ID tables added about 80 s.
+Most of it is the sign-off's spec check, which ran for 637 s on two cores at commit 150dda1. Its runs of the extracted charge pump take about 4 s each, half of it loading the kit's models. The gm/ID tables added about 80 s at commit a078896. At commit 150dda1 the loop command, the filter's layout and its fault added about 70 s more, and the faults took 81 s in all.
 
 ## Sign-off
 

@@ -29,9 +29,20 @@ The resistor lies below the first c2 unit. Its upper end climbs from Metal2 to T
 
 The generator stops with a message when a capacitor's units are not square and when c2 fills the whole bottom row, so that the resistor could not reach c1 from below.
 
+## Results
+
+The `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit 150dda1 gave these figures.
+
+| check | result |
+|---|---|
+| drc | no violation |
+| lvs | 3 devices and 2 ports match, after the eight c1 units merged |
+| pex | 119.9 fF of wiring |
+| area | 45,039 µm², of which 38,252 µm² is MIM |
+
 ## Fault
 
-`tests/faults/filter_resistor_open.patch` drops the via stack at the resistor's lower end. Its `[[fault]]` remakes only the filter's layout, and LVS must fail, because the resistor no longer reaches mid. `tests/fault_lpf.test` checks that the patch applies and removes only that stack.
+`tests/faults/filter_resistor_open.patch` drops the via stack at the resistor's lower end. Its `[[fault]]` remakes only the filter's layout, and LVS must fail, because the resistor no longer reaches mid. In the run above it was caught by lvs, where mid split into c1's top plates and the resistor's lower end. The clean run passes lvs, so the fault turns a passing item into a failing one. `tests/fault_lpf.test` checks that the patch applies and removes only that stack.
 
 ## Known issues
 
