@@ -10,7 +10,7 @@ LIBRARY := $(wildcard layout/lib/*.tcl)
 SIZES := design/sizes.tcl $(wildcard lib/amblo/*.tcl)
 
 .PHONY: layout
-layout: build/gds/cp.gds build/gds/lpf.gds
+layout: build/gds/cp.gds build/gds/lpf.gds build/gds/vco.gds
 
 # Magic writes the views and a raw GDS; the fix adds the rppd layers. The GDS
 # goes in place only when both steps worked.
@@ -37,4 +37,17 @@ build/gds/lpf.gds: layout/lpf.tcl layout/fix_gds.py layout/lib/draw.tcl layout/l
 	$(PYTHON_EXE) layout/fix_gds.py build/gds/lpf.magic.gds build/gds/lpf.fixed.gds
 	@mv build/gds/lpf.fixed.gds $@
 	@rm -f build/gds/lpf.magic.gds
+	@echo "layout: wrote $@"
+
+# The VCO takes its sizes from design/vco.tcl, which amblo size vco writes
+build/gds/vco.gds: layout/vco.tcl layout/fix_gds.py $(LIBRARY) design/vco.tcl $(wildcard lib/amblo/*.tcl)
+	@echo "layout: building vco"
+	@rm -f $@ build/gds/vco.magic.gds build/gds/vco.fixed.gds
+	@mkdir -p build/gds build/mag/vco
+	$(MAGIC) layout/vco.tcl < /dev/null > build/mag/vco.log 2>&1 || { grep '^layout:' build/mag/vco.log; tail -n 3 build/mag/vco.log; echo "layout: magic failed, see build/mag/vco.log"; exit 1; }
+	@grep '^layout:' build/mag/vco.log
+	@test -s build/gds/vco.magic.gds || { echo "layout: magic wrote no GDS"; exit 1; }
+	$(PYTHON_EXE) layout/fix_gds.py build/gds/vco.magic.gds build/gds/vco.fixed.gds
+	@mv build/gds/vco.fixed.gds $@
+	@rm -f build/gds/vco.magic.gds
 	@echo "layout: wrote $@"

@@ -17,30 +17,35 @@ proc ::layout::device::extent {layers {area {-1000 -1000 1000 1000}}} {
 
 # Make one single-finger MOS unit and measure it
 #
-# Each unit has its gate contact below the channel only, so that the drain and
-# source can be strapped upwards and the gate downwards on Metal2.
-proc ::layout::device::mos {kind w l} {
+# A unit has its gate contact below the channel only, so that the drain and
+# source can be strapped upwards and the gate downwards on Metal2. Asked for
+# a contact on top, it has it above the channel only.
+proc ::layout::device::mos {kind w l {contact bottom}} {
     variable units
-    set key [list $kind $w $l]
+    set key [list $kind $w $l $contact]
     if {[dict exists $units $key]} {
         return [dict get $units $key]
     }
     if {$kind ni {sg13_lv_nmos sg13_lv_pmos}} {
         error "layout: no MOS generator for '$kind'"
     }
+    if {$contact ni {bottom top}} {
+        error "layout: a gate contact goes at the bottom or the top, not '$contact'"
+    }
+    set top [expr {$contact eq "top"}]
 
     # Draw through the kit's generator
     set cell [magic::gencell_makecell sg13g2::$kind \
-        w $w l $l nf 1 m 1 guard 0 topc 0 botc 1 doports 0]
+        w $w l $l nf 1 m 1 guard 0 topc $top botc [expr {!$top}] doports 0]
 
     # Measure the diffusion, which fixes every terminal
     set current [cellname list self]
     load $cell -quiet
     set diffusion [extent [expr {$kind eq "sg13_lv_nmos" ? "ndiff,ndc" : "pdiff,pdc"}]]
     load $current -quiet
-    lassign $diffusion left bottom right top
-    if {abs(($top - $bottom) - $w) > 0.006} {
-        error "layout: $kind unit w=$w measures [expr {$top - $bottom}] um of diffusion"
+    lassign $diffusion left bottom right top_edge
+    if {abs(($top_edge - $bottom) - $w) > 0.006} {
+        error "layout: $kind unit w=$w measures [expr {$top_edge - $bottom}] um of diffusion"
     }
 
     set rules $::sg13g2::ruleset
@@ -51,10 +56,10 @@ proc ::layout::device::mos {kind w l} {
         width [expr {$right - $left}] \
         centre $centre \
         bottom $bottom \
-        top $top \
+        top $top_edge \
         drain [expr {$centre - $reach}] \
         source [expr {$centre + $reach}] \
-        gate [expr {$bottom - [dict get $rules gate_to_polycont]}]]
+        gate [expr {$top ? $top_edge + [dict get $rules gate_to_polycont] : $bottom - [dict get $rules gate_to_polycont]}]]
     dict set units $key $unit
     return $unit
 }

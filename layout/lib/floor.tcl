@@ -157,6 +157,13 @@ proc ::layout::floor::tier {index tier devices x0 y0} {
         dict set sdtracks [lindex $sdnets $i] [expr {$sdbase + $i * $pitch}]
     }
     set top [expr {max($sdbase + ($count - 1) * $pitch + 0.25, $diffusion + $highest + 0.45)}]
+
+    # Give PMOS rows taller than the latch-up reach a second tap strip above them
+    set toptap ""
+    if {$side eq "pmos" && $highest > 18.0} {
+        set toptap [::layout::draw::snap [expr {$diffusion + $highest + 0.75}]]
+        set top [expr {max($top, $toptap + 0.75)}]
+    }
     puts [format "layout:   from y %.2f, taps at %.2f, diffusion at %.2f, top at %.2f, %d gate and %d drain-source tracks" \
         $y0 $tap $diffusion $top [llength $gatenets] [llength $sdnets]]
     ::layout::route::channel t$index.gate $gatetracks
@@ -215,6 +222,11 @@ proc ::layout::floor::tier {index tier devices x0 y0} {
     puts [format "layout:   %.2f um wide" [expr {$right - $x0}]]
 
     # Draw the tap strip under the MOS rows and tie both ends to the rail
+    # A tier of resistors alone has no MOS rows, so it gets no strip.
+    if {$wellright == $x0} {
+        return [dict create right $right top $top patterns $patterns \
+            gate $gatetracks sd $sdtracks tap $tap diffusion $diffusion]
+    }
     if {$side eq "nmos"} {
         set diff psd
         set cut psc
@@ -230,9 +242,20 @@ proc ::layout::floor::tier {index tier devices x0 y0} {
         ::layout::route::strap t$index.gate $rail $x [expr {$tap + 0.15}]
     }
 
-    # Cover a PMOS tier with one well, past the tap strip's ends
+    # Join a top strip to the bottom one along both ends on Metal1
+    if {$toptap ne ""} {
+        ::layout::draw::rect $diff [expr {$x0 + 0.1}] [expr {$toptap - 0.15}] [expr {$wellright - 0.1}] [expr {$toptap + 0.15}]
+        ::layout::draw::rect m1 [expr {$x0 + 0.15}] [expr {$toptap - 0.15}] [expr {$wellright - 0.15}] [expr {$toptap + 0.15}]
+        ::layout::draw::rect $cut [expr {$x0 + 0.2}] [expr {$toptap - 0.08}] [expr {$wellright - 0.2}] [expr {$toptap + 0.08}]
+        foreach x [list [expr {$x0 + 0.3}] [expr {$wellright - 0.3}]] {
+            ::layout::draw::rect m1 [expr {$x - 0.15}] [expr {$tap - 0.15}] [expr {$x + 0.15}] [expr {$toptap + 0.15}]
+        }
+    }
+
+    # Cover a PMOS tier with one well, past the tap strips' ends
     if {$side eq "pmos"} {
-        ::layout::draw::rect nwell [expr {$x0 - 0.3}] [expr {$tap - 0.6}] [expr {$wellright + 0.3}] [expr {$diffusion + $highest + 0.4}]
+        set welltop [expr {$toptap eq "" ? $diffusion + $highest + 0.4 : $toptap + 0.6}]
+        ::layout::draw::rect nwell [expr {$x0 - 0.3}] [expr {$tap - 0.6}] [expr {$wellright + 0.3}] $welltop
     }
 
     return [dict create right $right top $top patterns $patterns \

@@ -62,6 +62,17 @@ proc ::layout::route::strap {name net x from} {
     dict set landings $name $net [linsert $xs end $x]
 }
 
+# Record a landing on a net's track that something else draws
+proc ::layout::route::land {name net x} {
+    variable landings
+    track $name $net
+    set xs {}
+    if {[dict exists $landings $name $net]} {
+        set xs [dict get $landings $name $net]
+    }
+    dict set landings $name $net [linsert $xs end $x]
+}
+
 # Ask that a net's trunk reach a height
 proc ::layout::route::extend {net y} {
     variable reach

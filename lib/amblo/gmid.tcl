@@ -258,7 +258,11 @@ namespace eval ::amblo::gmid {
         global env
         set saved [expr {[info exists env(OMP_NUM_THREADS)] ? $env(OMP_NUM_THREADS) : ""}]
         set env(OMP_NUM_THREADS) 1
-        set command [list ngspice -b -n [dict get $job deck] 2>@1]
+        if {[dict exists $job command]} {
+            set command [list {*}[dict get $job command] 2>@1]
+        } else {
+            set command [list ngspice -b -n [dict get $job deck] 2>@1]
+        }
         set channel [open |$command r]
         if {$saved eq ""} {
             unset env(OMP_NUM_THREADS)

@@ -2,7 +2,7 @@
 
 amblo is a Tcl tool that turns the LO budget of an IQ RF-DAC into a sized, laid-out charge-pump PLL on the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim). Every figure is checked on the extracted layout from 1.08 V to 1.32 V and from -40 °C to 125 °C, over the process corners and device mismatch.
 
-Today amblo has the first three commands of the flow and builds two cells. `amblo budget` turns the converter's image and harmonic targets into the gain, phase and skew that the LO may lose. `amblo gmid` writes the gm/ID tables that sizing reads, and `amblo loop` sizes the loop filter and predicts the loop at every corner point. The charge pump `cp` and the loop filter `lpf` are built from their sizes to laid-out cells that pass DRC, LVS and extraction. The other blocks of the PLL and their commands follow, and `signoff/pending` lists what is still open.
+Today amblo has the first four commands of the flow and builds three cells. `amblo budget` turns the converter's image and harmonic targets into the gain, phase and skew that the LO may lose. `amblo gmid` writes the gm/ID tables that sizing reads, and `amblo loop` sizes the loop filter and predicts the loop at every corner point. `amblo size vco` sizes the VCO and predicts its band and Kvco at every point. The charge pump `cp`, the loop filter `lpf` and the VCO `vco` are built from their sizes to laid-out cells that pass DRC, LVS and extraction. The other blocks of the PLL and their commands follow, and `signoff/pending` lists what is still open.
 
 ## Design
 
@@ -13,11 +13,13 @@ A cell is described by two files. `lib/amblo/topology.tcl` holds its devices and
 | budget | `bin/amblo budget` | its options | a table on stdout |
 | tables | `make tables` | `signoff/pll.limits.toml`, the kit's models | `build/tables/gmid/DEV/CORNER.txt` |
 | loop | `make design`, which runs `bin/amblo loop` | the tables, `signoff/pll.limits.toml` | `build/design/loop.tcl`, `build/design/predictions.tcl` |
-| views | `bin/amblo emit` | `design/sizes.tcl` for cp, `design/loop.tcl` for lpf, the topology | `build/xschem/CELL.sch`, `build/netlist/CELL.spice` |
-| layout | `make layout` | the same design files | `build/gds/cp.gds`, `build/gds/lpf.gds` |
+| VCO | `make design`, which also runs `bin/amblo size vco` | the tables, `signoff/pll.limits.toml`, `benches/vco.sp` | `build/design/vco.tcl`, `build/design/vco_predictions.tcl` |
+| views | `bin/amblo emit` | `design/sizes.tcl` for cp, `design/loop.tcl` for lpf, `design/vco.tcl` for vco, the topology | `build/xschem/CELL.sch`, `build/netlist/CELL.spice` |
+| layout | `make layout` | the same design files | `build/gds/CELL.gds` and `build/mag/CELL/` |
+| guard ring | `make check-guard` | `build/mag/vco/vco.mag` | a verdict on stdout |
 | sign-off | `signoff run signoff/pll.toml` | `build/` | `build/signoff/pll/report.json` |
 
-The schematics in `xschem/` and the files `design/loop.tcl` and `design/predictions.tcl` are generated and committed. Each one's first line names the command that wrote it. Sign-off rebuilds them and fails when a committed file differs from the fresh one by a single byte, so you refresh them with `make views` and never edit them. `design/sizes.tcl` holds the charge pump's sizes, which no amblo command writes until `amblo size cp` exists.
+The schematics in `xschem/` and the files `design/loop.tcl`, `design/predictions.tcl`, `design/vco.tcl` and `design/vco_predictions.tcl` are generated and committed. Each one's first line names the command that wrote it. Sign-off rebuilds them and fails when a committed file differs from the fresh one by a single byte, so you refresh them with `make views` and never edit them. `design/sizes.tcl` holds the charge pump's sizes, which no amblo command writes until `amblo size cp` exists.
 
 ## Setting up
 
@@ -43,7 +45,7 @@ On a machine that has the tools, two commands are all you need.
     make
     make test
 
-`make` runs the main job. For now that builds the gm/ID tables, the loop's design files, and the schematic, netlist and layout of the charge pump and the loop filter from source. `make test` runs the unit tests, builds, and runs `signoff run signoff/pll.toml`.
+`make` runs the main job. For now that builds the gm/ID tables, the loop's and the VCO's design files, and the schematic, netlist and layout of the charge pump, the loop filter and the VCO from source. `make test` runs the unit tests, builds, and runs `signoff run signoff/pll.toml`.
 
 ## Make targets
 
@@ -51,9 +53,10 @@ On a machine that has the tools, two commands are all you need.
 |---|---|
 | `all` (default) | the gm/ID tables, the loop's design files, each cell's schematic and netlist through `bin/amblo emit`, then the layouts |
 | `tables` | runs `bin/amblo gmid -L 0.13:10` for sg13_lv_nmos and sg13_lv_pmos into `build/tables/gmid` |
-| `design` | runs `bin/amblo loop -fref 100e6 -N 25 -bw 5e6 -pm 60 -kvco 9.5e9 -icp 40e-6 -out build/design` |
+| `design` | runs `bin/amblo loop -fref 100e6 -N 25 -bw 5e6 -pm 60 -kvco 9.5e9 -icp 40e-6 -out build/design` and `bin/amblo size vco -wiring_ff 100 -out build/design` |
 | `views` | copies `build/design/*.tcl` into `design/`, then emits and copies the schematics into `xschem/` |
-| `layout` | runs `layout/Makefile`, which writes `build/gds/cp.gds` and `build/gds/lpf.gds` |
+| `layout` | runs `layout/Makefile`, which writes `build/gds/cp.gds`, `build/gds/lpf.gds` and `build/gds/vco.gds` |
+| `check-guard` | checks in Magic that the VCO's guard ring is closed and encloses every device |
 | `unit` | runs `tclsh tests/all.tcl` |
 | `test` | runs `unit`, then `all`, then `signoff run signoff/pll.toml` |
 | `clean` | removes `build/` |
@@ -181,7 +184,7 @@ For each distinct point of the limits file, the command predicts the crossover, 
 
 Until the VCO, PFD, pump and converter are sized, several inputs are estimates, and the predictions file lists each one. Each point's Kvco is the target scaled by a ring speed index from the gm/ID tables. The index is the drive current of both devices at L = 0.13 µm and VGS = VDS = vdd, over vdd times their gate capacitance. Each point's Icp is the target times the corner's ibias_scale. The lock time is the slew of a 0.25 V start error at a mean pump duty of 0.56, then 5.3 time constants 1/(zeta wn). The jitter integrates each source's phase noise from 10 kHz to 100 MHz. The filter resistor's thermal noise is taken at the point's temperature. The other three sources are estimates: the pump's channel noise during a 150 ps reset, a ring with a figure of merit of -158 dB at 0.64 mW, and a converter with 5 kΩ of input noise resistance and a 1 MHz flicker corner.
 
-Without `-kvco`, the command estimates the Kvco that the band needs and says so. It takes each point's curve as linear from an offset and scaled by its speed index. The slowest point must then reach 3.08 GHz at 0.9 V, and the fastest must stay under 1.98 GHz at 0.3 V. The Makefile passes `-kvco 9.5e9`, inside the budgets' 8.9 to 10.6 GHz/V, until the VCO is sized. `amblo loop` never reads `design/sizes.tcl` or what a VCO sizing writes, so the build has no cycle.
+Without `-kvco`, the command estimates the Kvco that the band needs and says so. It takes each point's curve as linear from an offset and scaled by its speed index. The slowest point must then reach 3.08 GHz at 0.9 V, and the fastest must stay under 1.98 GHz at 0.3 V. The Makefile passes `-kvco 9.5e9`, inside the budgets' 8.9 to 10.6 GHz/V. The sized VCO's Kvco has a geometric mean of 9.31 GHz/V over the 20 extreme points of the extracted cell, 2 % under that, so the filter stays as it is. `amblo loop` never reads `design/sizes.tcl` or what a VCO sizing writes, so the build has no cycle.
 
 A run on a clean clone of commit ee1e76e, after `make tables`, printed this.
 
@@ -243,6 +246,23 @@ The same run at the example session's 2 MHz printed this, with its 21 point rows
 
 The command stops with a message and a non-zero exit, and writes nothing, when an option is missing or unknown, when a number is not a number, when N is not a positive whole number, when the crossover is above fref/10, when the phase margin is not between 0° and 90°, when Kvco or Icp is not positive, when a gm/ID table it needs is missing, and when R is too small for an rppd. It warns when a point's predicted lock time passes 1.5 µs, which keeps a 25 % margin on the lock row.
 
+## amblo size vco
+
+    bin/amblo size vco [-wiring_ff 100] [-limits FILE] [-tables DIR] [-bench benches/vco.sp] [-out design] [-jobs N]
+
+`amblo size vco` sizes the VCO from the gm/ID tables and writes `vco.tcl`, the cell's sizes, and `vco_predictions.tcl`, its figures at every point. `doc/vco.md` gives the rules. It sizes the feed for 1.5 mA at the point where the PMOS is weakest, the diode as a sixteenth of it, and the keep-alive resistor, and then takes the widest converter whose current at 0.3 V stays under 0.4 mA at every point. It then runs the VCO bench on the sized subcircuit at each of the 21 distinct points, in run folders of its own with one ngspice thread each, and records f_low, f_high, f_top, Kvco at 2.5 GHz and the rest of the bench's figures.
+
+| option | default | meaning |
+|---|---|---|
+| `-wiring_ff` | `100` | wiring in fF, spread evenly over the cell's internal nets for the predictions |
+| `-limits` | `signoff/pll.limits.toml` | where the points come from |
+| `-tables` | `build/tables/gmid` | the gm/ID tables |
+| `-bench` | `benches/vco.sp` | the bench that the predictions run |
+| `-out` | `design` | folder for `vco.tcl` and `vco_predictions.tcl` |
+| `-jobs` | the number of cores | ngspice runs at a time |
+
+The command prints each point as it finishes, with its band and Kvco, and a note for each step whose frequency has not settled. It stops with a message and a non-zero exit, and writes nothing, when the cell is not vco, an option is unknown or has a bad value, the bench or a table is missing, ngspice is missing, or a point fails or gives no Kvco at 2.5 GHz. The first line of each file names the command with its options, except `-out` and `-jobs`.
+
 ## amblo emit
 
     bin/amblo emit [-cell cp] [-sizes design/sizes.tcl] [-xschem DIR] [-netlist DIR]
@@ -284,7 +304,9 @@ The kit minimums are 0.15 µm width and 0.13 µm length for both MOS kinds, 2 µ
 
 A test that is known to fail and not yet fixed is listed in `tests/misses`, one a line, with the test name, two spaces and the reason. The runner prints each listed miss with its result, and a listed miss that fails doesn't fail the run. When a listed miss passes, the runner says so, and you should drop it from the list.
 
-Inputs written for the tests are in `tests/cases/`, and files taken from elsewhere are in `tests/fixtures/`. The gm/ID table cases are written by `tests/cases/gmid_cases.tcl`.
+Inputs written for the tests are in `tests/cases/`, and files taken from elsewhere are in `tests/fixtures/`. The gm/ID table cases are written by `tests/cases/gmid_cases.tcl`, and the VCO bench's ideal-pulse decks by `tests/cases/vco_pulses.tcl`. The guard-ring cases in `tests/cases/guard/` are small Magic layouts written for the tests.
+
+`tests/vcobench.test` runs those decks through ngspice in place of the VCO, at known frequencies, just past both band edges, with a late start, with no start, with a stopped step and with steps that have not settled, and holds the measurements to the decks' values. It also runs both post scripts on a missing point, a garbled file and predictions above and below the simulated Kvco. `tests/guard.test` runs the guard-ring check on closed and open rings, a corner touch, a device outside and a missing or garbled layout, in Tcl and through Magic. `tests/size.test` holds the sizing rules against the kit's formulas and the tables, and runs `amblo size vco` with an ideal-pulse deck in place of the bench.
 
 `tests/gmid.test` runs ngspice. It builds one table at tt, 27 °C and L = 0.13 µm, and holds every column at VGS = VDS = 0.6 V against a second deck of its own. That deck takes gm and gds by finite differences of operating points, and Cgg and Cgd from AC gate currents at 1 MHz. The threshold is compared with a linear extrapolation at the peak gm of a sweep at VDS = 50 mV. Because those two thresholds are defined differently, they are held within 25 % and not 1 %.
 
@@ -331,6 +353,30 @@ The results below come from the `signoff run signoff/pll.toml` inside `.ci/run` 
 | fault filter_resistor_open | caught by lvs, where mid split into c1's top plates and the resistor's lower end |
 
 The plan gave 36,000 to 43,000 µm² of MIM for Kvco of 8.9 to 10.6 GHz/V. At 9.5 GHz/V the cell holds 38,252 µm² of MIM in 45,039 µm².
+
+## The VCO
+
+The VCO `vco` is a two-stage differential ring with cross-coupled latches, fed from the top by a PMOS source that mirrors a degenerated NMOS V-to-I converter. A hold starts it from a known state when en rises, and each output has its own buffer chain. It sits inside a p+ guard ring, which `make check-guard` checks. `doc/vco.md` describes the circuit, the sizing, the layout, the benches and the mismatch budget of the output skew.
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.08 V to 1.32 V |
+| vctrl | input | 0.3 V to 0.9 V in normal operation |
+| en | input | high runs the ring, and low holds it and turns the converter off |
+| out_p, out_n | output | the buffered outputs |
+
+The figures below come from RUN, on the extracted cell. The start row and the Monte Carlo row are the project's own.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| vco_band_low, 20 points | at most 2.2 GHz | 1.713 GHz | ff_cold, 1.32 V, 125 °C |
+| vco_band_high, 20 points | at least 2.8 GHz | 3.021 GHz | ss_hot, 1.08 V, -40 °C |
+| kvco_prediction, 20 points | at most 20 % | 5.76 % | fs_hot, 1.32 V, -40 °C |
+| vco_start, 20 points | at most 2 ns | 1.510 ns | ss_hot, 1.08 V, -40 °C |
+| vco_out_skew, 20 points, stretch | at most 1 ps | 0.856 ps | sf_cold, 1.32 V, 125 °C |
+| vco_out_skew_mc, 20 runs, stretch | at most 1 ps | 5.45 ps, missed | tt, sample 5 |
+
+The cell is 4,774 µm². Its fault vco_load_off_band was caught by vco_band_low, and guard_ring_removed by `make check-guard`.
 
 ## CI time
 
