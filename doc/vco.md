@@ -68,7 +68,7 @@ On the extracted cell, Kvco at 2.5 GHz runs from 6.05 GHz/V at ss_hot, 1.08 V, 1
 | mirror | 16 | probe runs, where a mirror of 8 left only 152 Ω of degeneration |
 | keep-alive current | 150 µA at 1.08 V, with the ring at 0.6 V | keeps the ring running at 0.3 V at every point |
 | current at 0.3 V | at most 0.4 mA | keeps f at 0.3 V under 2.0 GHz |
-| diode and feed fingers | 24 µm | halves the extracted devices, and so the bench's time |
+| diode and feed fingers | 24 µm | cuts the extracted devices from 80 to 63, and the bench's time with them |
 
 The rule values come from probe runs outside the repository, on extracted netlists of this cell.
 
