@@ -55,7 +55,7 @@ Findings of the first review
      - A 1.8x span over 0.6 V tolerates a fast to slow ratio of 1.60, while supply and temperature alone take about 1.5 and wiring moves every frequency down.
      - high
      - Size for the band with 10 % margin at each edge over 25 points, counting supply, temperature and the extracted wiring.
-     - amblo size vco sizes the feed at the weakest point and keeps the current at 0.3 V under its rule at all 25 points, then predicts each point on the bench. On the extracted cell in RUN, vco_band_low is met at 20 points with 1.713 GHz at worst (ff_cold, 1.32 V, 125 C) and vco_band_high with 3.021 GHz at worst (ss_hot, 1.08 V, -40 C), which keeps 7.9 % of margin there, under the 10 % aimed for. tests/size.test holds the rules, and tests/vcobench.test the band measurement just past both edges.
+     - amblo size vco sizes the feed at the weakest point and keeps the current at 0.3 V under its rule at all 25 points, then predicts each point on the bench. On the extracted cell in the signoff run of .ci/run on a clean clone of commit 5f5bad6, vco_band_low is met at 20 points with 1.713 GHz at worst (ff_cold, 1.32 V, 125 C) and vco_band_high with 3.021 GHz at worst (ss_hot, 1.08 V, -40 C), which keeps 7.9 % of margin there, under the 10 % aimed for. tests/size.test holds the rules, and tests/vcobench.test the band measurement just past both edges.
    * - 7
      - The CI budget does not close on two cores
      - 99 CPU minutes fit 60 minutes on two cores only with perfect packing.
@@ -73,13 +73,13 @@ Findings of the first review
      - The divider takes I and Q from opposite edges of the VCO's outputs, whose duty error adds to the divider's own skew.
      - medium
      - amblo budget prints the split, with 1 ps for the VCO's output pair, and a stretch row holds the VCO's output skew.
-     - amblo budget prints the split, with 1 ps for the VCO pair and the rest for the quadrature divider, tested by budget-skew-split and budget-cli-plain in tests/budget.test. In RUN the vco_out_skew stretch row is met at 20 points with 0.856 ps at worst, but over mismatch it is not, as case 3 below says.
+     - amblo budget prints the split, with 1 ps for the VCO pair and the rest for the quadrature divider, tested by budget-skew-split and budget-cli-plain in tests/budget.test. In the signoff run of .ci/run on a clean clone of commit 5f5bad6 the vco_out_skew stretch row is met at 20 points with 0.856 ps at worst, but over mismatch it is not, as case 3 below says.
    * - 10
      - The vco_load_off_band fault may be uncatchable with honest margin
      - Resizing one stage's load moves one delay of several.
      - medium
      - The patch resizes the V-to-I converter's diode load, which sets every stage's current, and the clean margin stands beside the fault.
-     - tests/faults/vco_load_off_band.patch shrinks mp_diode from 24 um to 1 um, so the feed mirrors the converter 384 times. In RUN it was caught by vco_band_low, and the clean worst is 1.713 GHz against 2.2 GHz. tests/fault_vco.test checks that the patch applies and changes only the diode.
+     - tests/faults/vco_load_off_band.patch shrinks mp_diode from 24 um to 1 um, so the feed mirrors the converter 384 times. In the signoff run of .ci/run on a clean clone of commit 5f5bad6 it was caught by vco_band_low, and the clean worst is 1.713 GHz against 2.2 GHz. tests/fault_vco.test checks that the patch applies and changes only the diode.
    * - 11
      - A late lock prints no figure
      - A bench that stops at 2.5 us cannot confirm a lock after about 2.2 us.
@@ -105,7 +105,7 @@ Findings of the review of the revised plan
      - With en low the symmetric ring starts at a time set by rounding error, while UP drives vctrl toward the rail.
      - high
      - Pull one node of a stage low while en is low, start the vco bench from the DC point, and make the divider follow the VCO at vctrl = vdd.
-     - The VCO holds bp low and bn high while en is low, and a preset keeps the mirror's gate near its level. benches/vco.sp starts from the DC point with en rising and no initial condition, and the own row vco_start holds the start under 2 ns. In RUN it was 1.510 ns at worst (ss_hot, 1.08 V, -40 C). tests/vcobench.test covers a late start and a ring that never starts. The divider at vctrl = vdd waits for the divider, and the VCO's f_top of up to 7.54 GHz (ff_cold, 1.32 V, -40 C) is what it must follow.
+     - The VCO holds bp low and bn high while en is low, and a preset keeps the mirror's gate near its level. benches/vco.sp starts from the DC point with en rising and no initial condition, and the own row vco_start holds the start under 2 ns. In the signoff run of .ci/run on a clean clone of commit 5f5bad6 it was 1.510 ns at worst (ss_hot, 1.08 V, -40 C). tests/vcobench.test covers a late start and a ring that never starts. The divider at vctrl = vdd waits for the divider, and the VCO's f_top of up to 7.54 GHz (ff_cold, 1.32 V, -40 C) is what it must follow.
    * - 13
      - The lock bench cannot stop at 3.5 us within the CI budget
      - A 3.5 us run at 20 ps costs 13 to 16 CPU minutes, and five runs pass 60 minutes with the rest.
@@ -117,13 +117,13 @@ Findings of the review of the revised plan
      - Source degeneration keeps an offset of 0.24 to 0.48 V, so Kvco is 7.3 to 10.9 GHz/V and the filter needs 54 to 64 pF.
      - high
      - Budgets carry 8.9 to 10.6 GHz/V and the area plan 66,000 to 73,000 um2.
-     - The Makefile passes -kvco 9.5e9. amblo loop then sizes 57.5 pF of filter, and the lpf cell is 45,029 um2 with 38,252 um2 of MIM. The degenerated converter gives 6.05 to 12.60 GHz/V on the extracted cell in RUN, with a geometric mean of 9.31 GHz/V, and kvco_prediction is met with 5.76 % at worst.
+     - The Makefile passes -kvco 9.5e9. amblo loop then sizes 57.5 pF of filter, and the lpf cell is 45,029 um2 with 38,252 um2 of MIM. The degenerated converter gives 6.05 to 12.60 GHz/V on the extracted cell in the signoff run of .ci/run on a clean clone of commit 5f5bad6, with a geometric mean of 9.31 GHz/V, and kvco_prediction is met with 5.76 % at worst.
    * - 15
      - The slow edge loses its 10 % margin to extraction
      - 3.71 GHz before layout times the stand-in's 18 % loss is 3.04 GHz, under the 3.08 GHz target.
      - medium
      - Widen the top feed source and size against the extracted ring with the divider's clock input.
-     - The feed is sized for 1.5 mA at the weakest point, with 24 um fingers, and the ring's drivers are 12 um and 6 um. The vco bench loads each output with an inverter as wide as three of the divider's clocked gates. In RUN vco_band_high is met with 3.021 GHz at ss_hot, 1.08 V, -40 C, a margin of 7.9 %, which is under the 10 % target and listed in doc/vco.md.
+     - The feed is sized for 1.5 mA at the weakest point, with 24 um fingers, and the ring's drivers are 12 um and 6 um. The vco bench loads each output with an inverter as wide as three of the divider's clocked gates. In the signoff run of .ci/run on a clean clone of commit 5f5bad6 vco_band_high is met with 3.021 GHz at ss_hot, 1.08 V, -40 C, a margin of 7.9 %, which is under the 10 % target and listed in doc/vco.md.
    * - 16
      - amblo loop and amblo size vco read each other's output
      - A clean build and a build on the committed files give different filters.
@@ -152,7 +152,7 @@ Cases of the second review
      - Not built yet. The lock bench must count out_p edges between fb edges over the 20 locked cycles and print no lock time unless every count is 25. The reason of the lock_time row on the pending list says so.
    * - 3
      - The VCO skew row sees only layout imbalance, because it is run at corners without mismatch.
-     - Held. Without mismatch the skew is 0.856 ps at worst over 20 points, but the 20-run Monte Carlo of the extracted cell at tt in RUN reached 5.45 ps.
+     - Held. Without mismatch the skew is 0.856 ps at worst over 20 points, but the 20-run Monte Carlo of the extracted cell at tt in the signoff run of .ci/run on a clean clone of commit 5f5bad6 reached 5.45 ps.
      - Open. The stretch row vco_out_skew_mc runs the Monte Carlo, and doc/vco.md gives the mismatch budget: the ring and each of the three buffer stages add 1.0 to 1.3 ps each. The pending row amblo:stretch:vco_out_skew stays with that figure.
    * - 4
      - The jitter bench leaves out the noise of the V-to-I converter, which is common to all stages.

@@ -365,7 +365,7 @@ The VCO `vco` is a two-stage differential ring with cross-coupled latches, fed f
 | en | input | high runs the ring, and low holds it and turns the converter off |
 | out_p, out_n | output | the buffered outputs |
 
-The figures below come from RUN, on the extracted cell. The start row and the Monte Carlo row are the project's own.
+The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit 5f5bad6, on the extracted cell. The start row and the Monte Carlo row are the project's own.
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -382,12 +382,13 @@ The cell is 4,774 µm². Its fault vco_load_off_band was caught by vco_band_low,
 
 | run | wall time |
 |---|---|
+| `taskset -c 0,1 bash .ci/run` on a clean clone of commit 5f5bad6, two cores | 2927 s |
 | `taskset -c 0,1 bash .ci/run` on a clean clone of commit 150dda1, two cores | 850 s |
 | `taskset -c 0,1 bash .ci/run` on a clean clone of commit a078896, two cores | 780 s |
 | `taskset -c 0,1 bash .ci/run` on a clean clone of commit 5b2ad1d, two cores | 717 s |
 | `bash .ci/run` on commit 5b2ad1d, eight cores | 257 s |
 
-Most of it is the sign-off's spec check, which ran for 637 s on two cores at commit 150dda1. Its runs of the extracted charge pump take about 4 s each, half of it loading the kit's models. The gm/ID tables added about 80 s at commit a078896. At commit 150dda1 the loop command, the filter's layout and its fault added about 70 s more, and the faults took 81 s in all.
+Most of it is the sign-off. At commit 5f5bad6 its spec check ran for 1282 s and its faults for 1001 s on two cores. The vco bench runs eight extracted VCOs for 20 ns at each of 20 points, about 50 CPU s a point, and the vco_load_off_band fault reruns it at all 20 points one after another. At commit 150dda1 the spec check ran for 637 s. Its runs of the extracted charge pump take about 4 s each, half of it loading the kit's models. The gm/ID tables added about 80 s at commit a078896. At commit 150dda1 the loop command, the filter's layout and its fault added about 70 s more, and the faults took 81 s in all.
 
 ## Sign-off
 

@@ -98,7 +98,7 @@ A ring that never runs prints no figure, and a point without a prediction fails 
 
 ## Results
 
-The `signoff run signoff/pll.toml` of the working tree before commit RUN gave these figures on the extracted cell. The start row and the Monte Carlo row are the project's own, in `signoff/pll.toml`. The start limit of 2 ns is five periods of the 2.5 GHz output.
+The `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit 5f5bad6 gave these figures on the extracted cell. `.ci/run` took 2927 s there on two cores. The start row and the Monte Carlo row are the project's own, in `signoff/pll.toml`. The start limit of 2 ns is five periods of the 2.5 GHz output.
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -117,6 +117,13 @@ The `signoff run signoff/pll.toml` of the working tree before commit RUN gave th
 | current at 2.5 GHz | 1.81 to 2.58 mA |
 
 At the fast point, 2.5 GHz sits at 0.39 V, and at the slow one at 0.78 V.
+
+Extraction slows the cell by 3 to 6 %. These figures come from `signoff sim signoff/pll.toml vco` with and without `--schematic`, run in the working tree before commit f0e84c4 at the two points.
+
+| point | f_high, schematic | f_high, extracted | f_top, schematic | f_top, extracted |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 °C | 4.884 GHz | 4.721 GHz | 5.195 GHz | 5.027 GHz |
+| ss_hot, 1.08 V, -40 °C | 3.196 GHz | 3.021 GHz | 3.400 GHz | 3.216 GHz |
 
 ## Skew over mismatch
 
@@ -139,7 +146,7 @@ The groups add to 2.3 ps in quadrature. For every one of 20 runs to stay under 1
 
 | fault | patch | caught by | clean margin |
 |---|---|---|---|
-| vco_load_off_band | shrinks mp_diode from 24 µm to 1 µm, so the feed mirrors the converter 384 times | vco_band_low: 3.66 GHz at ff_cold, 1.32 V, 125 °C | 1.713 GHz against 2.2 GHz |
+| vco_load_off_band | shrinks mp_diode from 24 µm to 1 µm, so the feed mirrors the converter 384 times | vco_band_low: 3.66 GHz at ff_cold, 1.32 V, 125 °C and 2.87 GHz at ff_cold, 1.08 V, 125 °C; at the other 18 points the 0.3 V step did not settle and gave no figure | 1.713 GHz against 2.2 GHz |
 | guard_ring_removed | drops the call that draws the guard ring | `make check-guard`, which says "guard ring" | the clean cell passes |
 
 Each fault's build remakes only the VCO. `tests/fault_vco.test` checks that both patches apply and change only what they say.
