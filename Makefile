@@ -3,7 +3,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-CELLS := cp lpf vco
+CELLS := cp lpf vco pfd div
 SOURCES := bin/amblo $(wildcard lib/amblo/*.tcl)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
@@ -24,6 +24,10 @@ DESIGNS := build/design/loop.tcl build/design/predictions.tcl
 VCO := -wiring_ff 100
 VCO_DESIGNS := build/design/vco.tcl build/design/vco_predictions.tcl
 
+# The PFD from the pump's sizes, and the divider from the VCO's top frequencies
+PFD_DESIGNS := build/design/pfd.tcl build/design/pfd_predictions.tcl
+DIV_DESIGNS := build/design/div.tcl
+
 .PHONY: all tables design views layout check-guard unit test clean
 
 all: tables design $(SCHEMATICS) $(NETLISTS) layout
@@ -36,13 +40,19 @@ build/tables/gmid/%.done: $(TABLE_SOURCES)
 	touch $@
 
 # Loop filter and predictions, rebuilt from the tables
-design: $(DESIGNS) $(VCO_DESIGNS)
+design: $(DESIGNS) $(VCO_DESIGNS) $(PFD_DESIGNS) $(DIV_DESIGNS)
 
 $(DESIGNS) &: $(TABLE_STAMPS) $(SOURCES)
 	bin/amblo loop $(LOOP) -out build/design
 
 $(VCO_DESIGNS) &: $(TABLE_STAMPS) $(SOURCES) benches/vco.sp
 	bin/amblo size vco $(VCO) -out build/design
+
+$(PFD_DESIGNS) &: $(TABLE_STAMPS) $(SOURCES) benches/pfd.sp design/sizes.tcl
+	bin/amblo size pfd -out build/design
+
+$(DIV_DESIGNS): $(TABLE_STAMPS) $(SOURCES) build/design/vco_predictions.tcl
+	bin/amblo size div -vco build/design/vco_predictions.tcl -out build/design
 
 # Schematic and netlist come from one amblo run, each cell from its sizes
 build/xschem/cp.sch build/netlist/cp.spice &: $(SOURCES) design/sizes.tcl
@@ -54,10 +64,16 @@ build/xschem/lpf.sch build/netlist/lpf.spice &: $(SOURCES) design/loop.tcl
 build/xschem/vco.sch build/netlist/vco.spice &: $(SOURCES) design/vco.tcl
 	bin/amblo emit -cell vco -sizes design/vco.tcl -xschem build/xschem -netlist build/netlist
 
+build/xschem/pfd.sch build/netlist/pfd.spice &: $(SOURCES) design/pfd.tcl
+	bin/amblo emit -cell pfd -sizes design/pfd.tcl -xschem build/xschem -netlist build/netlist
+
+build/xschem/div.sch build/netlist/div.spice &: $(SOURCES) design/div.tcl
+	bin/amblo emit -cell div -sizes design/div.tcl -xschem build/xschem -netlist build/netlist
+
 # Copy the generated design files over the committed ones, then the
 # schematics, which are emitted from the committed design files
-views: $(DESIGNS) $(VCO_DESIGNS)
-	cp $(DESIGNS) $(VCO_DESIGNS) design/
+views: $(DESIGNS) $(VCO_DESIGNS) $(PFD_DESIGNS) $(DIV_DESIGNS)
+	cp $(DESIGNS) $(VCO_DESIGNS) $(PFD_DESIGNS) $(DIV_DESIGNS) design/
 	$(MAKE) $(SCHEMATICS)
 	mkdir -p xschem
 	cp $(SCHEMATICS) xschem/

@@ -10,7 +10,7 @@ LIBRARY := $(wildcard layout/lib/*.tcl)
 SIZES := design/sizes.tcl $(wildcard lib/amblo/*.tcl)
 
 .PHONY: layout
-layout: build/gds/cp.gds build/gds/lpf.gds build/gds/vco.gds
+layout: build/gds/cp.gds build/gds/lpf.gds build/gds/vco.gds build/gds/pfd.gds build/gds/div.gds
 
 # Magic writes the views and a raw GDS; the fix adds the rppd layers. The GDS
 # goes in place only when both steps worked.
@@ -50,4 +50,17 @@ build/gds/vco.gds: layout/vco.tcl layout/fix_gds.py $(LIBRARY) design/vco.tcl $(
 	$(PYTHON_EXE) layout/fix_gds.py build/gds/vco.magic.gds build/gds/vco.fixed.gds
 	@mv build/gds/vco.fixed.gds $@
 	@rm -f build/gds/vco.magic.gds
+	@echo "layout: wrote $@"
+
+# The PFD and the divider take their sizes from design/pfd.tcl and design/div.tcl
+build/gds/pfd.gds build/gds/div.gds: build/gds/%.gds: layout/%.tcl layout/fix_gds.py $(LIBRARY) design/%.tcl $(wildcard lib/amblo/*.tcl)
+	@echo "layout: building $*"
+	@rm -f $@ build/gds/$*.magic.gds build/gds/$*.fixed.gds
+	@mkdir -p build/gds build/mag/$*
+	$(MAGIC) layout/$*.tcl < /dev/null > build/mag/$*.log 2>&1 || { grep '^layout:' build/mag/$*.log; tail -n 3 build/mag/$*.log; echo "layout: magic failed, see build/mag/$*.log"; exit 1; }
+	@grep '^layout:' build/mag/$*.log
+	@test -s build/gds/$*.magic.gds || { echo "layout: magic wrote no GDS"; exit 1; }
+	$(PYTHON_EXE) layout/fix_gds.py build/gds/$*.magic.gds build/gds/$*.fixed.gds
+	@mv build/gds/$*.fixed.gds $@
+	@rm -f build/gds/$*.magic.gds
 	@echo "layout: wrote $@"

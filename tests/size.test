@@ -128,12 +128,12 @@ puts "size.test: the command"
 test size-command-no-cell {size without a cell fails} -body {
     lassign [amblo {size}] status output errors
     list $status $errors
-} -result {1 {amblo: size takes vco, not ''}}
+} -result {1 {amblo: size takes vco, pfd or div, not ''}}
 
 test size-command-other-cell {size of another cell fails} -body {
     lassign [amblo {size pll}] status output errors
     list $status $errors
-} -result {1 {amblo: size takes vco, not 'pll'}}
+} -result {1 {amblo: size takes vco, pfd or div, not 'pll'}}
 
 test size-command-unknown {an unknown option fails} -body {
     lassign [amblo {size vco -speed 3}] status output errors
@@ -186,6 +186,90 @@ test size-command-never {a bench in which the VCO never runs fails every point a
     set out [file join $scratch never]
     lassign [amblo [list size vco -tables $tables -bench [file join $cases vco_pulses_never.sp] -out $out -jobs 2]] status output errors
     list $status [string match "*failed at 21 of 21 points*" $errors] [file exists [file join $out vco.tcl]]
+} -result {1 1 0}
+
+puts "size.test: the PFD and the divider"
+
+test size-pfd-driver-hand {the UP driver's NMOS moves 24 um of PMOS gate in 25 ps at ss, 1.08 V, 125 C} -body {
+    set point [dict create process ss temp 125 vdd 1.08]
+    set nmos [::amblo::loop::table $tables sg13_lv_nmos ss 125]
+    set pmos [::amblo::loop::table $tables sg13_lv_pmos ss 125]
+    set charge [expr {24.0 * [::amblo::gmid::lookup $pmos cgg_w 0.13 1.08 1.08] * 1.08}]
+    set n [expr {$charge / ([::amblo::gmid::lookup $nmos id_w 0.13 1.08 1.08] * 25e-12)}]
+    set hand [list [format %g [expr {2.0 * ceil($n * 2.0) / 2.0}]] [format %g [expr {ceil($n * 2.0) / 2.0}]]]
+    expr {[::amblo::logic::driver $tables $point 24.0 {sg13_lv_nmos sg13_lv_pmos}] eq $hand}
+} -result 1
+
+test size-pfd-halves-alike {both halves get the same drivers and DN's load is made up} -body {
+    set sizes [::amblo::logic::pfd_sizes 0.35 {14 7} {14 7} 20]
+    list [dict get $sizes mp_u_true w] [dict get $sizes mp_d_true w] [dict get $sizes mp_d_loadt w] \
+        [dict get $sizes mn_delay1 l] [dict get $sizes mp_u_pass w] [dict get $sizes mn_u_keept w]
+} -result {14 14 20 0.35 5.5 1.5}
+
+test size-pfd-every-device {every device of the PFD's topology gets a size} -body {
+    set sizes [::amblo::logic::pfd_sizes 0.13 {4 2} {4 2} 1]
+    set missing {}
+    foreach entry [::amblo::topology::cell pfd devices] {
+        if {![dict exists $sizes [lindex $entry 0]]} {
+            lappend missing [lindex $entry 0]
+        }
+    }
+    set missing
+} -result {}
+
+test size-div-every-device {every device of the divider's topology gets a size, none under 1 um} -body {
+    set narrow {}
+    set sizes [::amblo::logic::div_sizes 1.0]
+    foreach entry [::amblo::topology::cell div devices] {
+        set name [lindex $entry 0]
+        if {![dict exists $sizes $name] || [dict get $sizes $name w] < 1.0} {
+            lappend narrow $name
+        }
+    }
+    set narrow
+} -result {}
+
+test size-div-scale {the first stage scales and the second does not} -body {
+    set sizes [::amblo::logic::div_sizes 2.0]
+    list [dict get $sizes mn_1f1_ck w] [dict get $sizes mn_2f1_ck w] [dict get $sizes mn_1f1_rst w]
+} -result {6 3 1}
+
+test size-pfd-no-tables {amblo size pfd with missing tables fails and writes nothing} -body {
+    set out [file join $scratch pfd-none]
+    lassign [amblo [list size pfd -tables [file join $scratch notables] -out $out]] status output errors
+    list $status [string match "*table*" $errors] [file exists [file join $out pfd.tcl]]
+} -result {1 1 0}
+
+test size-pfd-nokit {amblo size pfd with the device nokit fails and writes nothing} -body {
+    set out [file join $scratch pfd-nokit]
+    lassign [amblo [list size pfd -nmos nokit -tables $tables -out $out]] status output errors
+    list $status [string match "*nokit*" $errors] [file exists [file join $out pfd.tcl]]
+} -result {1 1 0}
+
+test size-pfd-unreachable {a pulse that no delay length reaches fails and writes nothing} -body {
+    set out [file join $scratch pfd-far]
+    lassign [amblo [list size pfd -pulse_ps 100000 -tables $tables -out $out -jobs 2]] status output errors
+    list $status [string match "amblo: no delay length gives a pulse of 100000 ps*" $errors] \
+        [file exists [file join $out pfd.tcl]] [file exists [file join $out pfd_predictions.tcl]]
+} -result {1 1 0 0}
+
+test size-div-no-tables {amblo size div with missing tables fails and writes nothing} -body {
+    set out [file join $scratch div-none]
+    lassign [amblo [list size div -tables [file join $scratch notables] -out $out]] status output errors
+    list $status [string match "*table*" $errors] [file exists [file join $out div.tcl]]
+} -result {1 1 0}
+
+test size-div-nokit {amblo size div with the device nokit fails and writes nothing} -body {
+    set out [file join $scratch div-nokit]
+    lassign [amblo [list size div -pmos nokit -tables $tables -out $out]] status output errors
+    list $status [string match "*nokit*" $errors] [file exists [file join $out div.tcl]]
+} -result {1 1 0}
+
+test size-div-unreachable {a hundred times the VCO's top frequency fails and writes nothing} -body {
+    set out [file join $scratch div-far]
+    lassign [amblo [list size div -margin 100 -tables $tables -out $out -jobs 2]] status output errors
+    list $status [string match "amblo: no first-stage scale up to 2.0 divides by 25 at 100 times*" $errors] \
+        [file exists [file join $out div.tcl]]
 } -result {1 1 0}
 
 file delete -force $scratch

@@ -142,19 +142,45 @@ proc ::layout::floor::tier {index tier devices x0 y0} {
     }
 
     # Stack the tier's heights
+    # A tier may give each net a track rank, so that nets whose spans do not
+    # overlap share a height; otherwise each net has a track of its own.
+    set granks [dict create]
+    set sranks [dict create]
+    for {set i 0} {$i < [llength $gatenets]} {incr i} {
+        dict set granks [lindex $gatenets $i] $i
+    }
+    for {set i 0} {$i < [llength $sdnets]} {incr i} {
+        dict set sranks [lindex $sdnets $i] $i
+    }
+    if {[dict exists $tier ranks]} {
+        set granks [dict get $tier ranks gate]
+        set sranks [dict get $tier ranks sd]
+        foreach net $gatenets {
+            if {![dict exists $granks $net]} {
+                error "layout: tier $index gives gate net $net no track"
+            }
+        }
+        foreach net $sdnets {
+            if {![dict exists $sranks $net]} {
+                error "layout: tier $index gives net $net no track"
+            }
+        }
+    }
     set gatetracks [dict create]
-    set count [llength $gatenets]
-    for {set i 0} {$i < $count} {incr i} {
-        dict set gatetracks [lindex $gatenets $i] [expr {$y0 + 0.25 + $i * $pitch}]
+    set count 0
+    dict for {net rank} $granks {
+        dict set gatetracks $net [expr {$y0 + 0.25 + $rank * $pitch}]
+        set count [expr {max($count, $rank + 1)}]
     }
     set gatetop [expr {$y0 + 0.25 + ($count - 1) * $pitch}]
     set tap [::layout::draw::snap [expr {$gatetop + 0.6}]]
     set diffusion [::layout::draw::snap [expr {$tap + 0.92}]]
     set sdbase [::layout::draw::snap [expr {$diffusion + 0.45}]]
     set sdtracks [dict create]
-    set count [llength $sdnets]
-    for {set i 0} {$i < $count} {incr i} {
-        dict set sdtracks [lindex $sdnets $i] [expr {$sdbase + $i * $pitch}]
+    set count 0
+    dict for {net rank} $sranks {
+        dict set sdtracks $net [expr {$sdbase + $rank * $pitch}]
+        set count [expr {max($count, $rank + 1)}]
     }
     set top [expr {max($sdbase + ($count - 1) * $pitch + 0.25, $diffusion + $highest + 0.45)}]
 

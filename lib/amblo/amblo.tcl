@@ -7,7 +7,7 @@ namespace eval ::amblo {
 }
 
 # Load parts
-foreach part {topology kit sizes emit corners budget gmid loop predictions size vcobench} {
+foreach part {topology kit sizes emit corners budget gmid loop predictions size vcobench logic waves pfdbench divbench} {
     source [file join $::amblo::home $part.tcl]
 }
 unset part

@@ -125,6 +125,185 @@ namespace eval ::amblo::topology {
         {mn_bufc_n     sg13_lv_nmos {out_n ob_n vss vss}}
     }
 
+    # PFD: two dynamic halves, ref's and fb's. In each, a falls low on
+    # reset and rises again once both the reset and the clock are low; b
+    # falls at the clock's rising edge while a is high, and rst pulls a low
+    # and b high again. rst is the NOR of the two b nodes, delayed by two
+    # inverters of the sized length, ORed with enb, so that en low holds both
+    # halves in reset. Each b drives one small inverter, whose output reaches
+    # the true output through two inverters and the complement through a pass
+    # gate and one inverter, so that the pair crosses together, and two small
+    # inverters across the pair hold the crossing. Both halves have the same
+    # drivers, and a PMOS gate on dn and on dnb makes up the difference
+    # between the pump's UP and DN switch gates, so that the two paths match.
+    proc pfd_half {side clock} {
+        set a a$side
+        set b b$side
+        set n n$side
+        set k k$side
+        return [list \
+            [list mp_${side}_clk  sg13_lv_pmos [list $n $clock vdd vdd]] \
+            [list mp_${side}_rst  sg13_lv_pmos [list $a rst $n vdd]] \
+            [list mn_${side}_rst  sg13_lv_nmos [list $a rst vss vss]] \
+            [list mp_${side}_b    sg13_lv_pmos [list $b $a vdd vdd]] \
+            [list mn_${side}_clk  sg13_lv_nmos [list $b $clock $k vss]] \
+            [list mn_${side}_a    sg13_lv_nmos [list $k $a vss vss]]]
+    }
+
+    proc pfd_outputs {side true complement} {
+        set b b$side
+        set b0 ${side}0
+        set b1 ${side}1
+        set b2 ${side}2
+        return [list \
+            [list mp_${side}_buf  sg13_lv_pmos [list $b0 $b vdd vdd]] \
+            [list mn_${side}_buf  sg13_lv_nmos [list $b0 $b vss vss]] \
+            [list mp_${side}_inv1 sg13_lv_pmos [list $b1 $b0 vdd vdd]] \
+            [list mn_${side}_inv1 sg13_lv_nmos [list $b1 $b0 vss vss]] \
+            [list mp_${side}_true sg13_lv_pmos [list $true $b1 vdd vdd]] \
+            [list mn_${side}_true sg13_lv_nmos [list $true $b1 vss vss]] \
+            [list mp_${side}_pass sg13_lv_pmos [list $b2 vss $b0 vdd]] \
+            [list mn_${side}_pass sg13_lv_nmos [list $b2 vdd $b0 vss]] \
+            [list mp_${side}_comp sg13_lv_pmos [list $complement $b2 vdd vdd]] \
+            [list mn_${side}_comp sg13_lv_nmos [list $complement $b2 vss vss]] \
+            [list mp_${side}_keept sg13_lv_pmos [list $true $complement vdd vdd]] \
+            [list mn_${side}_keept sg13_lv_nmos [list $true $complement vss vss]] \
+            [list mp_${side}_keepc sg13_lv_pmos [list $complement $true vdd vdd]] \
+            [list mn_${side}_keepc sg13_lv_nmos [list $complement $true vss vss]]]
+    }
+
+    dict set cells pfd ports {vdd vss ref fb en up upb dn dnb}
+    dict set cells pfd devices [concat \
+        [list \
+            {mp_en   sg13_lv_pmos {enb en vdd vdd}} \
+            {mn_en   sg13_lv_nmos {enb en vss vss}}] \
+        [pfd_half u ref] [pfd_half d fb] \
+        [list \
+            {mp_nor_u  sg13_lv_pmos {rm bu vdd vdd}} \
+            {mp_nor_d  sg13_lv_pmos {r0 bd rm vdd}} \
+            {mn_nor_u  sg13_lv_nmos {r0 bu vss vss}} \
+            {mn_nor_d  sg13_lv_nmos {r0 bd vss vss}} \
+            {mp_delay1 sg13_lv_pmos {r1 r0 vdd vdd}} \
+            {mn_delay1 sg13_lv_nmos {r1 r0 vss vss}} \
+            {mp_delay2 sg13_lv_pmos {r2 r1 vdd vdd}} \
+            {mn_delay2 sg13_lv_nmos {r2 r1 vss vss}} \
+            {mp_hold_r sg13_lv_pmos {hm r2 vdd vdd}} \
+            {mp_hold_e sg13_lv_pmos {r3 enb hm vdd}} \
+            {mn_hold_r sg13_lv_nmos {r3 r2 vss vss}} \
+            {mn_hold_e sg13_lv_nmos {r3 enb vss vss}} \
+            {mp_rst    sg13_lv_pmos {rst r3 vdd vdd}} \
+            {mn_rst    sg13_lv_nmos {rst r3 vss vss}}] \
+        [pfd_outputs u up upb] [pfd_outputs d dn dnb] \
+        [list \
+            {mp_d_loadt sg13_lv_pmos {vdd dn vdd vdd}} \
+            {mp_d_loadc sg13_lv_pmos {vdd dnb vdd vdd}}]]
+
+    # Divider: a divide-by-five of three flip-flops in true single-phase
+    # clocking, twice. In each, q1 = NOR(q2, q3), o2 = NOT q1 and q3 = NOT o2
+    # are sampled at the clock's rising edge, with q2 = NOT o2 from a static
+    # inverter, which runs 000, 100, 110, 011, 001 in (q1, q2, q3) and falls
+    # back into that cycle from the other three states. Each flip-flop holds
+    # its input's complement on x while the clock is low, discharges the
+    # precharged y at the rising edge when x is high, and drives its output
+    # from y while the clock is high. en low forces q1 and q3 low and o2
+    # high. The first stage's clock is in_p through a NAND with en and an
+    # inverter, which parks the clock low while en is low, and in_n drives an
+    # equal NAND and inverter that load nothing else.
+    proc div_flop {stage name inputs output reset} {
+        set clock ck$stage
+        set x x${stage}$name
+        set y y${stage}$name
+        set m m${stage}$name
+        set n n${stage}$name
+        set p p${stage}$name
+        set devices {}
+        set prefix ${stage}$name
+
+        # Input stage, one latch for each input
+        # With two inputs the precharged stage discharges only when both
+        # latches hold high, which makes the output the NOR of the inputs
+        # without a stack of three PMOS.
+        if {[llength $inputs] == 1} {
+            lassign $inputs d
+            lappend devices [list mp_${prefix}_d sg13_lv_pmos [list $p $d vdd vdd]]
+            lappend devices [list mp_${prefix}_ck sg13_lv_pmos [list $x $clock $p vdd]]
+            lappend devices [list mn_${prefix}_d sg13_lv_nmos [list $x $d vss vss]]
+            lappend devices [list mp_${prefix}_pre sg13_lv_pmos [list $y $clock vdd vdd]]
+            lappend devices [list mn_${prefix}_x sg13_lv_nmos [list $y $x $m vss]]
+            lappend devices [list mn_${prefix}_ck sg13_lv_nmos [list $m $clock vss vss]]
+        } else {
+            lassign $inputs a b
+            foreach input [list $a $b] tag {a b} {
+                lappend devices [list mp_${prefix}_$tag sg13_lv_pmos [list $p$tag $input vdd vdd]]
+                lappend devices [list mp_${prefix}_ck$tag sg13_lv_pmos [list $x$tag $clock $p$tag vdd]]
+                lappend devices [list mn_${prefix}_$tag sg13_lv_nmos [list $x$tag $input vss vss]]
+            }
+            lappend devices [list mp_${prefix}_pre sg13_lv_pmos [list $y $clock vdd vdd]]
+            lappend devices [list mn_${prefix}_xa sg13_lv_nmos [list $y ${x}a $m vss]]
+            lappend devices [list mn_${prefix}_xb sg13_lv_nmos [list $m ${x}b ${m}b vss]]
+            lappend devices [list mn_${prefix}_ck sg13_lv_nmos [list ${m}b $clock vss vss]]
+        }
+
+        # Output stage with its reset
+        if {$reset eq "low"} {
+            lappend devices [list mp_${prefix}_en sg13_lv_pmos [list ${p}o enb vdd vdd]]
+            lappend devices [list mp_${prefix}_y sg13_lv_pmos [list $output $y ${p}o vdd]]
+            lappend devices [list mn_${prefix}_out sg13_lv_nmos [list $output $clock $n vss]]
+            lappend devices [list mn_${prefix}_y sg13_lv_nmos [list $n $y vss vss]]
+            lappend devices [list mn_${prefix}_rst sg13_lv_nmos [list $output enb vss vss]]
+        } else {
+            lappend devices [list mp_${prefix}_y sg13_lv_pmos [list $output $y vdd vdd]]
+            lappend devices [list mp_${prefix}_rst sg13_lv_pmos [list $output en vdd vdd]]
+            lappend devices [list mn_${prefix}_out sg13_lv_nmos [list $output $clock $n vss]]
+            lappend devices [list mn_${prefix}_y sg13_lv_nmos [list $n $y ${n}s vss]]
+            lappend devices [list mn_${prefix}_en sg13_lv_nmos [list ${n}s en vss vss]]
+        }
+        return $devices
+    }
+
+    proc div_stage {stage} {
+        set q1 q1$stage
+        set q2 q2$stage
+        set q3 q3$stage
+        set o2 o2$stage
+        return [concat \
+            [div_flop $stage f1 [list $q2 $q3] $q1 low] \
+            [div_flop $stage f2 [list $q1] $o2 high] \
+            [div_flop $stage f3 [list $o2] $q3 low] \
+            [list [list mp_${stage}_inv sg13_lv_pmos [list $q2 $o2 vdd vdd]] \
+                  [list mn_${stage}_inv sg13_lv_nmos [list $q2 $o2 vss vss]]]]
+    }
+
+    dict set cells div ports {vdd vss in_p in_n en fb}
+    dict set cells div devices [concat \
+        [list \
+            {mp_en      sg13_lv_pmos {enb en vdd vdd}} \
+            {mn_en      sg13_lv_nmos {enb en vss vss}} \
+            {mp_gate_p  sg13_lv_pmos {ckb1 in_p vdd vdd}} \
+            {mp_gate_pe sg13_lv_pmos {ckb1 en vdd vdd}} \
+            {mn_gate_p  sg13_lv_nmos {ckb1 in_p gp vss}} \
+            {mn_gate_pe sg13_lv_nmos {gp en vss vss}} \
+            {mp_clock1  sg13_lv_pmos {ck1 ckb1 vdd vdd}} \
+            {mn_clock1  sg13_lv_nmos {ck1 ckb1 vss vss}} \
+            {mp_gate_n  sg13_lv_pmos {dckb in_n vdd vdd}} \
+            {mp_gate_ne sg13_lv_pmos {dckb en vdd vdd}} \
+            {mn_gate_n  sg13_lv_nmos {dckb in_n gn vss}} \
+            {mn_gate_ne sg13_lv_nmos {gn en vss vss}} \
+            {mp_dummy1  sg13_lv_pmos {dck dckb vdd vdd}} \
+            {mn_dummy1  sg13_lv_nmos {dck dckb vss vss}}] \
+        [div_stage 1] \
+        [list \
+            {mp_clock2b sg13_lv_pmos {ckb2 q31 vdd vdd}} \
+            {mn_clock2b sg13_lv_nmos {ckb2 q31 vss vss}} \
+            {mp_clock2  sg13_lv_pmos {ck2 ckb2 vdd vdd}} \
+            {mn_clock2  sg13_lv_nmos {ck2 ckb2 vss vss}}] \
+        [div_stage 2] \
+        [list \
+            {mp_fbb     sg13_lv_pmos {fbb q32 vdd vdd}} \
+            {mn_fbb     sg13_lv_nmos {fbb q32 vss vss}} \
+            {mp_fb      sg13_lv_pmos {fb fbb vdd vdd}} \
+            {mn_fb      sg13_lv_nmos {fb fbb vss vss}}]]
+
     # Return one field of a cell, refusing an unknown cell
     proc cell {name field} {
         variable cells

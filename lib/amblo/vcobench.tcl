@@ -117,6 +117,28 @@ namespace eval ::amblo::vcobench {
         return [expr {$sum / $span}]
     }
 
+    # Mean of a current between two times, as a positive supply current
+    proc mean_current_span {times currents from to} {
+        set sum 0.0
+        set span 0.0
+        set last_t ""
+        foreach t $times i $currents {
+            if {$t > $to} {
+                break
+            }
+            if {$t >= $from && $last_t ne ""} {
+                set sum [expr {$sum - 0.5 * ($i + $last_i) * ($t - $last_t)}]
+                set span [expr {$span + $t - $last_t}]
+            }
+            set last_t $t
+            set last_i $i
+        }
+        if {$span <= 0} {
+            error "bench: no time points between [format %.4g $from] s and [format %.4g $to] s"
+        }
+        return [expr {$sum / $span}]
+    }
+
     # Skew of out_n's rising edge against half a period after out_p's
     proc skew {rising_p rising_n period} {
         set values {}

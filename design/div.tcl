@@ -1,0 +1,110 @@
+# amblo size div -vco build/design/vco_predictions.tcl
+# Sizes of the div, written by amblo size div. Rebuild them with the command above instead of editing them.
+
+set div [dict create]
+dict set div hardest {sf_cold 1.32 125}
+dict set div highest {ff_cold 1.32 -40}
+dict set div f_top_ghz {7.169}
+dict set div scale {1.0}
+
+set sizes [dict create]
+dict set sizes div mn_1_inv {w 1 l 0.13 ng 1}
+dict set sizes div mn_1f1_a {w 1 l 0.13 ng 1}
+dict set sizes div mn_1f1_b {w 1 l 0.13 ng 1}
+dict set sizes div mn_1f1_ck {w 3 l 0.13 ng 1}
+dict set sizes div mn_1f1_out {w 1.5 l 0.13 ng 1}
+dict set sizes div mn_1f1_rst {w 1 l 0.13 ng 1}
+dict set sizes div mn_1f1_xa {w 3 l 0.13 ng 1}
+dict set sizes div mn_1f1_xb {w 3 l 0.13 ng 1}
+dict set sizes div mn_1f1_y {w 1.5 l 0.13 ng 1}
+dict set sizes div mn_1f2_ck {w 3 l 0.13 ng 1}
+dict set sizes div mn_1f2_d {w 1 l 0.13 ng 1}
+dict set sizes div mn_1f2_en {w 1.5 l 0.13 ng 1}
+dict set sizes div mn_1f2_out {w 1.5 l 0.13 ng 1}
+dict set sizes div mn_1f2_x {w 3 l 0.13 ng 1}
+dict set sizes div mn_1f2_y {w 1.5 l 0.13 ng 1}
+dict set sizes div mn_1f3_ck {w 3 l 0.13 ng 1}
+dict set sizes div mn_1f3_d {w 1 l 0.13 ng 1}
+dict set sizes div mn_1f3_out {w 1.5 l 0.13 ng 1}
+dict set sizes div mn_1f3_rst {w 1 l 0.13 ng 1}
+dict set sizes div mn_1f3_x {w 3 l 0.13 ng 1}
+dict set sizes div mn_1f3_y {w 1.5 l 0.13 ng 1}
+dict set sizes div mn_2_inv {w 1 l 0.13 ng 1}
+dict set sizes div mn_2f1_a {w 1 l 0.13 ng 1}
+dict set sizes div mn_2f1_b {w 1 l 0.13 ng 1}
+dict set sizes div mn_2f1_ck {w 3 l 0.13 ng 1}
+dict set sizes div mn_2f1_out {w 1.5 l 0.13 ng 1}
+dict set sizes div mn_2f1_rst {w 1 l 0.13 ng 1}
+dict set sizes div mn_2f1_xa {w 3 l 0.13 ng 1}
+dict set sizes div mn_2f1_xb {w 3 l 0.13 ng 1}
+dict set sizes div mn_2f1_y {w 1.5 l 0.13 ng 1}
+dict set sizes div mn_2f2_ck {w 3 l 0.13 ng 1}
+dict set sizes div mn_2f2_d {w 1 l 0.13 ng 1}
+dict set sizes div mn_2f2_en {w 1.5 l 0.13 ng 1}
+dict set sizes div mn_2f2_out {w 1.5 l 0.13 ng 1}
+dict set sizes div mn_2f2_x {w 3 l 0.13 ng 1}
+dict set sizes div mn_2f2_y {w 1.5 l 0.13 ng 1}
+dict set sizes div mn_2f3_ck {w 3 l 0.13 ng 1}
+dict set sizes div mn_2f3_d {w 1 l 0.13 ng 1}
+dict set sizes div mn_2f3_out {w 1.5 l 0.13 ng 1}
+dict set sizes div mn_2f3_rst {w 1 l 0.13 ng 1}
+dict set sizes div mn_2f3_x {w 3 l 0.13 ng 1}
+dict set sizes div mn_2f3_y {w 1.5 l 0.13 ng 1}
+dict set sizes div mn_clock1 {w 6 l 0.13 ng 1}
+dict set sizes div mn_clock2 {w 3 l 0.13 ng 1}
+dict set sizes div mn_clock2b {w 1.5 l 0.13 ng 1}
+dict set sizes div mn_dummy1 {w 6 l 0.13 ng 1}
+dict set sizes div mn_en {w 1 l 0.13 ng 1}
+dict set sizes div mn_fb {w 3 l 0.13 ng 1}
+dict set sizes div mn_fbb {w 1 l 0.13 ng 1}
+dict set sizes div mn_gate_n {w 4 l 0.13 ng 1}
+dict set sizes div mn_gate_ne {w 4 l 0.13 ng 1}
+dict set sizes div mn_gate_p {w 4 l 0.13 ng 1}
+dict set sizes div mn_gate_pe {w 4 l 0.13 ng 1}
+dict set sizes div mp_1_inv {w 2 l 0.13 ng 1}
+dict set sizes div mp_1f1_a {w 2 l 0.13 ng 1}
+dict set sizes div mp_1f1_b {w 2 l 0.13 ng 1}
+dict set sizes div mp_1f1_cka {w 2 l 0.13 ng 1}
+dict set sizes div mp_1f1_ckb {w 2 l 0.13 ng 1}
+dict set sizes div mp_1f1_en {w 3 l 0.13 ng 1}
+dict set sizes div mp_1f1_pre {w 1.5 l 0.13 ng 1}
+dict set sizes div mp_1f1_y {w 3 l 0.13 ng 1}
+dict set sizes div mp_1f2_ck {w 2 l 0.13 ng 1}
+dict set sizes div mp_1f2_d {w 2 l 0.13 ng 1}
+dict set sizes div mp_1f2_pre {w 1.5 l 0.13 ng 1}
+dict set sizes div mp_1f2_rst {w 1 l 0.13 ng 1}
+dict set sizes div mp_1f2_y {w 3 l 0.13 ng 1}
+dict set sizes div mp_1f3_ck {w 2 l 0.13 ng 1}
+dict set sizes div mp_1f3_d {w 2 l 0.13 ng 1}
+dict set sizes div mp_1f3_en {w 3 l 0.13 ng 1}
+dict set sizes div mp_1f3_pre {w 1.5 l 0.13 ng 1}
+dict set sizes div mp_1f3_y {w 3 l 0.13 ng 1}
+dict set sizes div mp_2_inv {w 2 l 0.13 ng 1}
+dict set sizes div mp_2f1_a {w 2 l 0.13 ng 1}
+dict set sizes div mp_2f1_b {w 2 l 0.13 ng 1}
+dict set sizes div mp_2f1_cka {w 2 l 0.13 ng 1}
+dict set sizes div mp_2f1_ckb {w 2 l 0.13 ng 1}
+dict set sizes div mp_2f1_en {w 3 l 0.13 ng 1}
+dict set sizes div mp_2f1_pre {w 1.5 l 0.13 ng 1}
+dict set sizes div mp_2f1_y {w 3 l 0.13 ng 1}
+dict set sizes div mp_2f2_ck {w 2 l 0.13 ng 1}
+dict set sizes div mp_2f2_d {w 2 l 0.13 ng 1}
+dict set sizes div mp_2f2_pre {w 1.5 l 0.13 ng 1}
+dict set sizes div mp_2f2_rst {w 1 l 0.13 ng 1}
+dict set sizes div mp_2f2_y {w 3 l 0.13 ng 1}
+dict set sizes div mp_2f3_ck {w 2 l 0.13 ng 1}
+dict set sizes div mp_2f3_d {w 2 l 0.13 ng 1}
+dict set sizes div mp_2f3_en {w 3 l 0.13 ng 1}
+dict set sizes div mp_2f3_pre {w 1.5 l 0.13 ng 1}
+dict set sizes div mp_2f3_y {w 3 l 0.13 ng 1}
+dict set sizes div mp_clock1 {w 10 l 0.13 ng 1}
+dict set sizes div mp_clock2 {w 6 l 0.13 ng 1}
+dict set sizes div mp_clock2b {w 3 l 0.13 ng 1}
+dict set sizes div mp_dummy1 {w 10 l 0.13 ng 1}
+dict set sizes div mp_en {w 2 l 0.13 ng 1}
+dict set sizes div mp_fb {w 6 l 0.13 ng 1}
+dict set sizes div mp_fbb {w 2 l 0.13 ng 1}
+dict set sizes div mp_gate_n {w 4 l 0.13 ng 1}
+dict set sizes div mp_gate_ne {w 4 l 0.13 ng 1}
+dict set sizes div mp_gate_p {w 4 l 0.13 ng 1}
+dict set sizes div mp_gate_pe {w 4 l 0.13 ng 1}
