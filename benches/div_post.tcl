@@ -23,7 +23,7 @@ if {[catch {
     puts stderr "div post: $message"
     exit 1
 }
-puts "div post: steps that divide by 25: [expr {[llength $passed] ? [join $passed {, }] : {none}}] GHz"
+puts "div post: steps that divide by 25: [expr {[llength $passed] ? "[join $passed {, }] GHz" : "none"}]"
 dict for {name value} $figures {
     puts [format "%s = %.6g" $name $value]
 }

@@ -42,7 +42,7 @@ option numdgt=8
 tran 1p 110n 0 20p
 
 * Write the waveforms for the post script, which measures them
-wrdata pfd_waves.txt v(ref) v(fb) v(up) v(upb) v(dn) v(dnb)
+wrdata pfd_waves.txt v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) i(vdd)
 echo pfd bench: waveforms written
 .endc
 

@@ -22,7 +22,7 @@ proc div_flops {type stage} {
 # The first stage goes on top, so that the inputs' trunks climb only its tiers.
 proc div_row {type stage} {
     if {$stage == 1} {
-        set head [list ${type}_dummy1 ${type}_gate_ne ${type}_gate_n ${type}_gate_p ${type}_gate_pe ${type}_clock1 ${type}_en]
+        set head [list ${type}_dummy0 ${type}_gate_ne ${type}_gate_n ${type}_gate_p ${type}_gate_pe ${type}_clock0 ${type}_clocka ${type}_clock1 ${type}_en]
         set tail [list ${type}_clock2b]
     } else {
         set head [list ${type}_clock2]

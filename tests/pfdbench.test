@@ -57,9 +57,9 @@ proc post {folder {vdd 1.2}} {
 }
 
 # Known cases
-test pfdbench-known {a 300 ps pulse with no width error and upb 3 ps late} -body {
+test pfdbench-known {a 300 ps pulse with no width error, upb 3 ps late and 100 uA} -body {
     measured known
-} -result {pulse_ps 300.0 width_error_ps 0.0 complement_skew_ps 3.0}
+} -result {pulse_ps 300.0 width_error_ps 0.0 complement_skew_ps 3.0 idd_ua 100.0}
 
 test pfdbench-short {a pulse of 249 ps reads just under the 250 ps limit} -body {
     dict get [measured short] pulse_ps
@@ -83,15 +83,15 @@ test pfdbench-missing-pulse {a cycle without a DN pulse fails and names it} -bod
 } -result {pfd bench: dn has 0 pulses in the cycle at 10 ps, expected one}
 
 test pfdbench-missing-vector {a file without dnb fails} -body {
-    string match "*names 'time v(ref) v(fb) v(up) v(upb) v(dn)'*" [outcome {measured no_dnb}]
+    string match "*names 'time v(ref) v(fb) v(up) v(upb) v(dn) i(vdd)'*" [outcome {measured no_dnb}]
 } -result 1
 
 test pfdbench-garbled {a file with a word for a number fails} -body {
     set path [file join $scratch garbled.txt]
     set channel [open $path w]
-    puts $channel "time v(ref) v(fb) v(up) v(upb) v(dn) v(dnb)"
-    puts $channel "0 0 0 0 1.2 0 1.2"
-    puts $channel "1e-12 0 0 zero 1.2 0 1.2"
+    puts $channel "time v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) i(vdd)"
+    puts $channel "0 0 0 0 1.2 0 1.2 0"
+    puts $channel "1e-12 0 0 zero 1.2 0 1.2 0"
     close $channel
     outcome {::amblo::waves::read $path $::amblo::pfdbench::vectors "pfd bench"}
 } -match glob -result {pfd bench: * line 3 holds 'zero', not a number}
@@ -99,9 +99,9 @@ test pfdbench-garbled {a file with a word for a number fails} -body {
 test pfdbench-short-run {waveforms that end before the last cycle fail} -body {
     set path [file join $scratch short.txt]
     set channel [open $path w]
-    puts $channel "time v(ref) v(fb) v(up) v(upb) v(dn) v(dnb)"
-    puts $channel "0 0 0 0 1.2 0 1.2"
-    puts $channel "50e-9 0 0 0 1.2 0 1.2"
+    puts $channel "time v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) i(vdd)"
+    puts $channel "0 0 0 0 1.2 0 1.2 0"
+    puts $channel "50e-9 0 0 0 1.2 0 1.2 0"
     close $channel
     outcome {::amblo::pfdbench::measure [::amblo::waves::read $path $::amblo::pfdbench::vectors "pfd bench"] 1.2}
 } -match glob -result {pfd bench: the waveforms end at 5e-08 s, before the last cycle}
@@ -109,8 +109,8 @@ test pfdbench-short-run {waveforms that end before the last cycle fail} -body {
 # Post script
 test pfdbench-post-prints {the post script prints the three figures} -body {
     lassign [post [waves known]] status output
-    list $status [regexp -all -line {^(pulse_ps|width_error_ps|complement_skew_ps) = } $output]
-} -result {0 3}
+    list $status [regexp -all -line {^(pulse_ps|width_error_ps|complement_skew_ps|idd_ua) = } $output]
+} -result {0 4}
 
 test pfdbench-post-missing {the post script fails on a folder without waveforms} -body {
     file mkdir [file join $scratch empty]

@@ -268,7 +268,7 @@ test size-div-nokit {amblo size div with the device nokit fails and writes nothi
 test size-div-unreachable {a hundred times the VCO's top frequency fails and writes nothing} -body {
     set out [file join $scratch div-far]
     lassign [amblo [list size div -margin 100 -tables $tables -out $out -jobs 2]] status output errors
-    list $status [string match "amblo: no first-stage scale up to 2.0 divides by 25 at 100 times*" $errors] \
+    list $status [string match "amblo: no first-stage scale up to 3.0 divides by 25 at 100 times*" $errors] \
         [file exists [file join $out div.tcl]]
 } -result {1 1 0}
 

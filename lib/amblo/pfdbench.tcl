@@ -9,7 +9,7 @@ namespace eval ::amblo::pfdbench {
     variable cycle 10e-9
 
     # Vectors of benches/pfd.sp
-    variable vectors {v(ref) v(fb) v(up) v(upb) v(dn) v(dnb)}
+    variable vectors {v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) i(vdd)}
 
     # Return the pulses of one output between two times, each {rise fall}
     proc pulses {times values level from to} {
@@ -121,9 +121,13 @@ namespace eval ::amblo::pfdbench {
         set from [expr {$first_edge + $warmup * $cycle - 1e-9}]
         set skew [expr {max([complement_skew $columns up upb $level $from $last], \
             [complement_skew $columns dn dnb $level $from $last])}]
+
+        # Supply current over the measured cycles
+        set to [expr {$first_edge + ($warmup + [llength $offsets]) * $cycle - 1e-9}]
+        set idd [::amblo::vcobench::mean_current_span $times [dict get $columns i(vdd)] $from $to]
         return [dict create pulse_ps [expr {$pulse * 1e12}] \
             width_error_ps [expr {abs($worst_error) * 1e12}] \
-            complement_skew_ps [expr {$skew * 1e12}]]
+            complement_skew_ps [expr {$skew * 1e12}] idd_ua [expr {$idd * 1e6}]]
     }
 }
 

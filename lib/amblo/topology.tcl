@@ -206,9 +206,9 @@ namespace eval ::amblo::topology {
     # its input's complement on x while the clock is low, discharges the
     # precharged y at the rising edge when x is high, and drives its output
     # from y while the clock is high. en low forces q1 and q3 low and o2
-    # high. The first stage's clock is in_p through a NAND with en and an
-    # inverter, which parks the clock low while en is low, and in_n drives an
-    # equal NAND and inverter that load nothing else.
+    # high. The first stage's clock is in_p through a NAND with en and three
+    # inverters of growing width, so that it rests low while en is low, and
+    # in_n drives an equal NAND and first inverter that load nothing else.
     proc div_flop {stage name inputs output reset} {
         set clock ck$stage
         set x x${stage}$name
@@ -283,14 +283,18 @@ namespace eval ::amblo::topology {
             {mp_gate_pe sg13_lv_pmos {ckb1 en vdd vdd}} \
             {mn_gate_p  sg13_lv_nmos {ckb1 in_p gp vss}} \
             {mn_gate_pe sg13_lv_nmos {gp en vss vss}} \
-            {mp_clock1  sg13_lv_pmos {ck1 ckb1 vdd vdd}} \
-            {mn_clock1  sg13_lv_nmos {ck1 ckb1 vss vss}} \
+            {mp_clock0  sg13_lv_pmos {ck0 ckb1 vdd vdd}} \
+            {mn_clock0  sg13_lv_nmos {ck0 ckb1 vss vss}} \
+            {mp_clocka  sg13_lv_pmos {cka ck0 vdd vdd}} \
+            {mn_clocka  sg13_lv_nmos {cka ck0 vss vss}} \
+            {mp_clock1  sg13_lv_pmos {ck1 cka vdd vdd}} \
+            {mn_clock1  sg13_lv_nmos {ck1 cka vss vss}} \
             {mp_gate_n  sg13_lv_pmos {dckb in_n vdd vdd}} \
             {mp_gate_ne sg13_lv_pmos {dckb en vdd vdd}} \
             {mn_gate_n  sg13_lv_nmos {dckb in_n gn vss}} \
             {mn_gate_ne sg13_lv_nmos {gn en vss vss}} \
-            {mp_dummy1  sg13_lv_pmos {dck dckb vdd vdd}} \
-            {mn_dummy1  sg13_lv_nmos {dck dckb vss vss}}] \
+            {mp_dummy0  sg13_lv_pmos {dck dckb vdd vdd}} \
+            {mn_dummy0  sg13_lv_nmos {dck dckb vss vss}}] \
         [div_stage 1] \
         [list \
             {mp_clock2b sg13_lv_pmos {ckb2 q31 vdd vdd}} \

@@ -2,7 +2,8 @@
 
 # Write the ideal-pulse decks that tests/pfdbench.test runs in place of the
 # PFD. Each deck writes pfd_waves.txt with the bench's vectors from PWL
-# sources whose edges cross mid-supply at known times. Run it from the
+# sources whose edges cross mid-supply at known times, and a 12 kohm load
+# that draws 100 uA from vdd. Run it from the
 # project root when a case changes: tclsh tests/cases/pfd_pulses.tcl
 
 set folder [file dirname [file normalize [info script]]]
@@ -54,6 +55,8 @@ proc deck {name about shape {skip {}}} {
         lappend lines "r$signal $signal 0 1k"
         lappend vectors v($signal)
     }
+    lappend lines "vdd vdd 0 {vdd}" "rdd vdd 0 12k"
+    lappend vectors i(vdd)
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=8" \
         "tran 1p 110n 0 20p" "wrdata pfd_waves.txt [join $vectors]" ".endc" ".end"
     set channel [open [file join $::folder pfd_pulses_$name.sp] w]

@@ -13,11 +13,13 @@ vdn dn 0 pwl(0 0 5.09e-09 0 5.11e-09 {vdd} 5.39e-09 {vdd} 5.41e-09 0 1.509e-08 0
 rdn dn 0 1k
 vdnb dnb 0 pwl(0 {vdd} 5.09e-09 {vdd} 5.11e-09 0 5.39e-09 0 5.41e-09 {vdd} 1.509e-08 {vdd} 1.511e-08 0 1.539e-08 0 1.541e-08 {vdd} 2.489e-08 {vdd} 2.491e-08 0 2.539e-08 0 2.541e-08 {vdd} 3.504e-08 {vdd} 3.506e-08 0 3.539e-08 0 3.541e-08 {vdd} 4.508e-08 {vdd} 4.51e-08 0 4.539e-08 0 4.541e-08 {vdd} 5.5085e-08 {vdd} 5.5105e-08 0 5.539e-08 0 5.541e-08 {vdd} 6.509e-08 {vdd} 6.511e-08 0 6.539e-08 0 6.541e-08 {vdd} 7.5095e-08 {vdd} 7.5115e-08 0 7.5395e-08 0 7.5415e-08 {vdd} 9.514e-08 {vdd} 9.516e-08 0 9.544e-08 0 9.546e-08 {vdd} 1.0529e-07 {vdd} 1.0531e-07 0 1.0559e-07 0 1.0561e-07 {vdd})
 rdnb dnb 0 1k
+vdd vdd 0 {vdd}
+rdd vdd 0 12k
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 tran 1p 110n 0 20p
-wrdata pfd_waves.txt v(ref) v(fb) v(up) v(upb) v(dn) v(dnb)
+wrdata pfd_waves.txt v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) i(vdd)
 .endc
 .end
