@@ -26,47 +26,11 @@ namespace eval ::amblo::vcobench {
         if {$count eq ""} {
             set count [llength $steps]
         }
-        if {![file isfile $path]} {
-            error "vco bench: no waveforms at $path"
-        }
-        set channel [open $path r]
-        gets $channel header
-        set names [regsub -all {\s+} [string trim $header] " "]
-        set expected [list time v(en)]
+        set expected [list v(en)]
         for {set k 1} {$k <= $count} {incr k} {
             lappend expected v(op$k) v(on$k) i(vdd$k)
         }
-        if {[string tolower $names] ne $expected} {
-            close $channel
-            error "vco bench: $path names '$names', expected '$expected'"
-        }
-        set columns [dict create]
-        foreach name $expected {
-            dict set columns $name {}
-        }
-        set number 1
-        while {[gets $channel line] >= 0} {
-            incr number
-            if {[string trim $line] eq ""} {
-                continue
-            }
-            if {[llength $line] != [llength $expected]} {
-                close $channel
-                error "vco bench: $path line $number has [llength $line] fields, expected [llength $expected]"
-            }
-            foreach name $expected value $line {
-                if {![string is double -strict $value]} {
-                    close $channel
-                    error "vco bench: $path line $number holds '$value', not a number"
-                }
-                dict lappend columns $name $value
-            }
-        }
-        close $channel
-        if {[llength [dict get $columns time]] < 2} {
-            error "vco bench: $path holds no time points"
-        }
-        return $columns
+        return [::amblo::waves::read $path $expected "vco bench"]
     }
 
     # List the times at which a waveform crosses a level, rising or falling
@@ -100,21 +64,10 @@ namespace eval ::amblo::vcobench {
 
     # Mean of a current over the window, as a positive supply current
     proc mean_current {times currents from} {
-        set sum 0.0
-        set span 0.0
-        set last_t ""
-        foreach t $times i $currents {
-            if {$t >= $from && $last_t ne ""} {
-                set sum [expr {$sum - 0.5 * ($i + $last_i) * ($t - $last_t)}]
-                set span [expr {$span + $t - $last_t}]
-            }
-            set last_t $t
-            set last_i $i
-        }
-        if {$span <= 0} {
+        if {[lindex $times end] <= $from} {
             error "vco bench: the waveforms end before the measurement window"
         }
-        return [expr {$sum / $span}]
+        return [mean_current_span $times $currents $from [lindex $times end]]
     }
 
     # Mean of a current between two times, as a positive supply current

@@ -2,7 +2,7 @@
 
 amblo is a Tcl tool that turns the LO budget of an IQ RF-DAC into a sized, laid-out charge-pump PLL on the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim). Every figure is checked on the extracted layout from 1.08 V to 1.32 V and from -40 °C to 125 °C, over the process corners and device mismatch.
 
-Today amblo has the first four commands of the flow and builds three cells. `amblo budget` turns the converter's image and harmonic targets into the gain, phase and skew that the LO may lose. `amblo gmid` writes the gm/ID tables that sizing reads, and `amblo loop` sizes the loop filter and predicts the loop at every corner point. `amblo size vco` sizes the VCO and predicts its band and Kvco at every point. The charge pump `cp`, the loop filter `lpf` and the VCO `vco` are built from their sizes to laid-out cells that pass DRC, LVS and extraction. The other blocks of the PLL and their commands follow, and `signoff/pending` lists what is still open.
+Today amblo has the first four commands of the flow and builds five cells. `amblo budget` turns the converter's image and harmonic targets into the gain, phase and skew that the LO may lose. `amblo gmid` writes the gm/ID tables that sizing reads, and `amblo loop` sizes the loop filter and predicts the loop at every corner point. `amblo size vco` sizes the VCO and predicts its band and Kvco at every point, `amblo size pfd` sizes the phase-frequency detector and predicts its pulses, and `amblo size div` sizes the divider for the VCO's top frequency. The charge pump `cp`, the loop filter `lpf`, the VCO `vco`, the PFD `pfd` and the divider `div` are built from their sizes to laid-out cells that pass DRC, LVS and extraction. The other blocks of the PLL and their commands follow, and `signoff/pending` lists what is still open.
 
 ## Design
 
@@ -14,12 +14,14 @@ A cell is described by two files. `lib/amblo/topology.tcl` holds its devices and
 | tables | `make tables` | `signoff/pll.limits.toml`, the kit's models | `build/tables/gmid/DEV/CORNER.txt` |
 | loop | `make design`, which runs `bin/amblo loop` | the tables, `signoff/pll.limits.toml` | `build/design/loop.tcl`, `build/design/predictions.tcl` |
 | VCO | `make design`, which also runs `bin/amblo size vco` | the tables, `signoff/pll.limits.toml`, `benches/vco.sp` | `build/design/vco.tcl`, `build/design/vco_predictions.tcl` |
-| views | `bin/amblo emit` | `design/sizes.tcl` for cp, `design/loop.tcl` for lpf, `design/vco.tcl` for vco, the topology | `build/xschem/CELL.sch`, `build/netlist/CELL.spice` |
+| PFD | `make design`, which also runs `bin/amblo size pfd` | the tables, `design/sizes.tcl`, `benches/pfd.sp` | `build/design/pfd.tcl`, `build/design/pfd_predictions.tcl` |
+| divider | `make design`, which also runs `bin/amblo size div` | the tables, `build/design/vco_predictions.tcl` | `build/design/div.tcl` |
+| views | `bin/amblo emit` | `design/sizes.tcl` for cp, `design/loop.tcl` for lpf, `design/CELL.tcl` for vco, pfd and div, the topology | `build/xschem/CELL.sch`, `build/netlist/CELL.spice` |
 | layout | `make layout` | the same design files | `build/gds/CELL.gds` and `build/mag/CELL/` |
 | guard ring | `make check-guard` | `build/mag/vco/vco.mag` | a verdict on stdout |
 | sign-off | `signoff run signoff/pll.toml` | `build/` | `build/signoff/pll/report.json` |
 
-The schematics in `xschem/` and the files `design/loop.tcl`, `design/predictions.tcl`, `design/vco.tcl` and `design/vco_predictions.tcl` are generated and committed. Each one's first line names the command that wrote it. Sign-off rebuilds them and fails when a committed file differs from the fresh one by a single byte, so you refresh them with `make views` and never edit them. `design/sizes.tcl` holds the charge pump's sizes, which no amblo command writes until `amblo size cp` exists.
+The schematics in `xschem/` and the files `design/loop.tcl`, `design/predictions.tcl`, `design/vco.tcl`, `design/vco_predictions.tcl`, `design/pfd.tcl`, `design/pfd_predictions.tcl` and `design/div.tcl` are generated and committed. Each one's first line names the command that wrote it. Sign-off rebuilds them and fails when a committed file differs from the fresh one by a single byte, so you refresh them with `make views` and never edit them. `design/sizes.tcl` holds the charge pump's sizes, which no amblo command writes until `amblo size cp` exists.
 
 ## Setting up
 
@@ -53,9 +55,9 @@ On a machine that has the tools, two commands are all you need.
 |---|---|
 | `all` (default) | the gm/ID tables, the loop's design files, each cell's schematic and netlist through `bin/amblo emit`, then the layouts |
 | `tables` | runs `bin/amblo gmid -L 0.13:10` for sg13_lv_nmos and sg13_lv_pmos into `build/tables/gmid` |
-| `design` | runs `bin/amblo loop -fref 100e6 -N 25 -bw 5e6 -pm 60 -kvco 9.5e9 -icp 40e-6 -out build/design` and `bin/amblo size vco -wiring_ff 100 -out build/design` |
+| `design` | runs `bin/amblo loop -fref 100e6 -N 25 -bw 5e6 -pm 60 -kvco 9.5e9 -icp 40e-6 -out build/design`, `bin/amblo size vco -wiring_ff 100 -out build/design`, `bin/amblo size pfd -out build/design` and `bin/amblo size div -vco build/design/vco_predictions.tcl -out build/design` |
 | `views` | copies `build/design/*.tcl` into `design/`, then emits and copies the schematics into `xschem/` |
-| `layout` | runs `layout/Makefile`, which writes `build/gds/cp.gds`, `build/gds/lpf.gds` and `build/gds/vco.gds` |
+| `layout` | runs `layout/Makefile`, which writes `build/gds/CELL.gds` for cp, lpf, vco, pfd and div |
 | `check-guard` | checks in Magic that the VCO's guard ring is closed and encloses every device |
 | `unit` | runs `tclsh tests/all.tcl` |
 | `test` | runs `unit`, then `all`, then `signoff run signoff/pll.toml` |
@@ -263,6 +265,27 @@ The command stops with a message and a non-zero exit, and writes nothing, when a
 
 The command prints each point as it finishes, with its band and Kvco, and a note for each step whose frequency has not settled. It stops with a message and a non-zero exit, and writes nothing, when the cell is not vco, an option is unknown or has a bad value, the bench or a table is missing, ngspice is missing, or a point fails or gives no Kvco at 2.5 GHz. The first line of each file names the command with its options, except `-out` and `-jobs`.
 
+## amblo size pfd
+
+    bin/amblo size pfd [-pulse_ps 250] [-pump design/sizes.tcl] [-nmos sg13_lv_nmos] [-pmos sg13_lv_pmos] [-limits FILE] [-tables DIR] [-bench benches/pfd.sp] [-out design] [-jobs N]
+
+`amblo size pfd` sizes the PFD and writes `pfd.tcl` and `pfd_predictions.tcl`. It sizes both halves' output drivers for the pump's larger switch gate at the slowest point, makes DN's load up to UP's, and takes the shortest delay length whose pulse at the fastest point reaches `-pulse_ps` on the schematic. It then runs `benches/pfd.sp` at the 21 distinct points. `doc/pfd.md` gives the rules and the limits.
+
+| option | default | meaning |
+|---|---|---|
+| `-pulse_ps` | `250` | the shortest pulse the pump needs |
+| `-pump` | `design/sizes.tcl` | where the pump's switch and dump widths come from |
+| `-nmos`, `-pmos` | the kit's lv devices | the tables' devices |
+| `-bench` | `benches/pfd.sp` | the bench that the sizing and the predictions run |
+
+The other options are those of `amblo size vco`. The command stops with a message, and writes nothing, when a table is missing, a device is unknown, or no delay length reaches the pulse.
+
+## amblo size div
+
+    bin/amblo size div [-margin 1.0] [-vco design/vco_predictions.tcl] [-nmos sg13_lv_nmos] [-pmos sg13_lv_pmos] [-limits FILE] [-tables DIR] [-out design] [-jobs N]
+
+`amblo size div` sizes the divider and writes `div.tcl`. It reads the VCO's frequency at vctrl = vdd at every point from `-vco`, finds the point where it is highest and the point where it is highest against the devices' speed, and tries the first stage's scales of 2, 2.5 and 3 on the schematic at `-margin` times that frequency. The least scale that divides by 25 over nine fb periods at both points wins. The check runs on the schematic without wiring; `doc/div.md` says how the extracted cell does. The command stops with a message, and writes nothing, when a table is missing, a device is unknown, or no scale divides.
+
 ## amblo emit
 
     bin/amblo emit [-cell cp] [-sizes design/sizes.tcl] [-xschem DIR] [-netlist DIR]
@@ -304,9 +327,11 @@ The kit minimums are 0.15 µm width and 0.13 µm length for both MOS kinds, 2 µ
 
 A test that is known to fail and not yet fixed is listed in `tests/misses`, one a line, with the test name, two spaces and the reason. The runner prints each listed miss with its result, and a listed miss that fails doesn't fail the run. When a listed miss passes, the runner says so, and you should drop it from the list.
 
-Inputs written for the tests are in `tests/cases/`, and files taken from elsewhere are in `tests/fixtures/`. The gm/ID table cases are written by `tests/cases/gmid_cases.tcl`, and the VCO bench's ideal-pulse decks by `tests/cases/vco_pulses.tcl`. The guard-ring cases in `tests/cases/guard/` are small Magic layouts written for the tests.
+Inputs written for the tests are in `tests/cases/`, and files taken from elsewhere are in `tests/fixtures/`. The gm/ID table cases are written by `tests/cases/gmid_cases.tcl`, and the ideal-pulse decks of the VCO, PFD and divider benches by `tests/cases/vco_pulses.tcl`, `tests/cases/pfd_pulses.tcl` and `tests/cases/div_pulses.tcl`. The guard-ring cases in `tests/cases/guard/` are small Magic layouts written for the tests.
 
-`tests/vcobench.test` runs those decks through ngspice in place of the VCO, at known frequencies, just past both band edges, with a late start, with no start, with a stopped step and with steps that have not settled, and holds the measurements to the decks' values. It also runs both post scripts on a missing point, a garbled file and predictions above and below the simulated Kvco. `tests/guard.test` runs the guard-ring check on closed and open rings, a corner touch, a device outside and a missing or garbled layout, in Tcl and through Magic. `tests/size.test` holds the sizing rules against the kit's formulas and the tables, and runs `amblo size vco` with an ideal-pulse deck in place of the bench.
+`tests/vcobench.test` runs those decks through ngspice in place of the VCO, at known frequencies, just past both band edges, with a late start, with no start, with a stopped step and with steps that have not settled, and holds the measurements to the decks' values. It also runs both post scripts on a missing point, a garbled file and predictions above and below the simulated Kvco. `tests/guard.test` runs the guard-ring check on closed and open rings, a corner touch, a device outside and a missing or garbled layout, in Tcl and through Magic. `tests/size.test` holds the sizing rules against the kit's formulas and the tables, and runs `amblo size vco` with an ideal-pulse deck in place of the bench. It also holds the PFD's driver against a hand calculation from the tables, and runs `amblo size pfd` and `amblo size div` on missing tables, the device `nokit` and targets that they can't reach, each of which must stop and write nothing.
+
+`tests/pfdbench.test` runs the PFD decks: a known pulse of 300 ps with upb 3 ps late and 100 µA of supply current, a pulse of 249 ps, the worst width error in the first and in the last cycle, the later of two skews, a missing DN pulse, a missing vector and a garbled or short file. It holds the pump bench's offset and gain error to made-up charges, with the worst level first and last. `tests/divbench.test` runs the divider decks, where one fb period holds 24 or 26 input cycles or only seven periods are counted, and holds the sweep's f_max to made-up edges with a drop at one step, at the first and at the last. `tests/logic_layout.test` holds the logic layout's track sharing and row checks.
 
 `tests/gmid.test` runs ngspice. It builds one table at tt, 27 °C and L = 0.13 µm, and holds every column at VGS = VDS = 0.6 V against a second deck of its own. That deck takes gm and gds by finite differences of operating points, and Cgg and Cgd from AC gate currents at 1 MHz. The threshold is compared with a linear extrapolation at the peak gm of a sweep at VDS = 50 mV. Because those two thresholds are defined differently, they are held within 25 % and not 1 %.
 
@@ -377,6 +402,32 @@ The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` 
 | vco_out_skew_mc, 20 runs, stretch | at most 1 ps | 5.45 ps, missed | tt, sample 5 |
 
 The cell is 4,774 µm². Its fault vco_load_off_band was caught by vco_band_low, and guard_ring_removed by `make check-guard`.
+
+## The PFD
+
+The PFD `pfd` has two dynamic halves in true single-phase clocking and a delayed reset, and drives the pump's switch gates with matched true and complement outputs. `doc/pfd.md` describes the circuit, the sizing, the limits and the benches.
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.08 V to 1.32 V |
+| ref, fb | input | the reference and the divided clock |
+| en | input | high runs the detector; low holds it in reset |
+| up, upb, dn, dnb | output | the pump's switch drives |
+
+In the signoff run inside `.ci/run` on a clean clone of commit 2ea1c3b, on the extracted cell at the 20 points, the shortest pulse is 418 ps against at least 250 ps, and the complement skew 19.8 ps against at most 25 ps. The stretch row on the width error misses its 11 ps with 48.3 ps. With the pump, the offset at which the net charge is zero reaches 1.0 to 4.3 ns at 0.9 V, from the pump's switching, which `signoff/pending` lists. The cell is 1,273 µm² and draws 111 µA at tt. `doc/pfd.md` names the runs.
+
+## The divider
+
+The divider `div` divides by 25 as two divide-by-five counters of three flip-flops each in true single-phase clocking, the first clocked from in_p, with in_n loaded alike. `doc/div.md` describes it.
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.08 V to 1.32 V |
+| in_p, in_n | input | the VCO's outputs |
+| en | input | high runs the counters; low resets them |
+| fb | output | the divided clock |
+
+The extracted divider does not yet follow the VCO at vctrl = vdd, so the runaway row is not written and `signoff/pending` says so. `doc/div.md` gives its highest input frequency at three points against the VCO's.
 
 ## CI time
 

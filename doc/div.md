@@ -1,0 +1,62 @@
+# Divider
+
+The divider `div` divides the VCO's output by 25 as two divide-by-five counters. Each counter has three flip-flops in true single-phase clocking, with the next state q1 = NOR(q2, q3), o2 = NOT q1 and q3 = NOT o2, so that (q1, q2, q3) runs 000, 100, 110, 011, 001 and falls back into that cycle from the other three states. The first counter runs at the VCO's rate from in_p, and the second from the first's q3. `amblo size div` sizes the cell into `design/div.tcl`, and `layout/div.tcl` draws each counter's flip-flops in one row, the first counter on top.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.08 V to 1.32 V |
+| in_p | input | the VCO's out_p, which clocks the first counter |
+| in_n | input | the VCO's out_n, which drives an equal load and nothing else |
+| en | input | high runs the counters; low resets them to 000 |
+| fb | output | the divided clock, from the second counter's q3 |
+
+## Circuit
+
+| group | devices | what they do |
+|---|---|---|
+| clock | mp_gate_*, mn_gate_*, mp_clock0, mp_clocka, mp_clock1 and the NMOS twins | in_p through a NAND with en and three inverters of growing width; the clock rests low while en is low |
+| dummy | the in_n NAND and mp_dummy0, mn_dummy0 | the same input load on in_n, so that out_p and out_n stay matched |
+| flip-flops | mp_1f1_* to mn_2f3_* | an input latch for each input, a precharged stage and an output stage; the first flip-flop of each counter has two input latches and a stage that discharges only when both hold high, which makes the NOR |
+| inverter | mp_1_inv, mp_2_inv and twins | q2 from o2 |
+| second clock | mp_clock2b, mp_clock2 and twins | the first counter's q3, buffered |
+| output | mp_fbb, mp_fb and twins | fb, buffered |
+
+The reset forces q1 and q3 low through an NMOS, with a PMOS in series with their pull-up, and forces o2 high through a PMOS, with an NMOS in series with its pull-down. The second counter and fb take their clock from q3, because q1's flip-flop has three NMOS in series in its precharged stage and dips on the clock edge that it should hold high.
+
+## Sizing
+
+`amblo size div` reads the VCO's f_top at every point from `design/vco_predictions.tcl`, which `amblo size vco` writes. It checks two points: ff_cold at 1.32 V and -40 °C, where f_top is highest at 7.17 GHz on the VCO's schematic, and sf_cold at 1.32 V and 125 °C, where f_top is highest against the speed index of the tables, at 5.40 GHz. It tries the first counter's scale from 2 upwards, with its last clock inverter scaled alike, and keeps the least that divides by 25 over nine fb periods at both points on the schematic. The scale is 2.
+
+The check runs on the schematic without wiring. The scales start at 2 because, in probe runs outside the repository, the extracted first counter at unit scale divided by 35 at 2.5 GHz at ss, 1.08 V, 125 °C, and at twice the scale it divided by 25.
+
+## Benches
+
+`benches/div.sp` drives the extracted divider from a differential source that steps from 2.5 GHz through 3.0 to 8.0 GHz in 0.5 GHz steps and then 9.0 GHz, each step held for ten fb periods with its phase continuous. `benches/div_steps.tcl` writes it. `benches/div_post.tcl` counts the input's rising edges in each fb period, edge by edge, leaves out the first period of each step, and prints f_max_ghz, the last step whose eight or more periods all hold 25 before the first step that fails, and idd_ma, the supply current over the 2.5 GHz step.
+
+`benches/div_vco.sp` joins the extracted VCO, with vctrl tied to vdd, to the extracted divider for 80 ns. `benches/div_vco_post.tcl` counts out_p's edges in every fb period after the first fb edge and prints ratio_ok, 1 when there are at least eight periods and each holds 25, and f_vco_ghz, the VCO's frequency over the last 40 ns.
+
+Both benches cost minutes a point. The sweep simulates 678 ns of the extracted divider, about 5 CPU minutes a point, and CI's 60 minutes on two cores cannot hold either at 20 points. They run from `signoff/bench.toml` with `signoff sim`, at the points below.
+
+## Results
+
+These figures come from `signoff sim signoff/bench.toml div` and `signoff sim signoff/bench.toml div_vco` at three points, run in the working tree of commit 6d49a4d, on the extracted cells.
+
+| point | f_max | the VCO at vctrl = vdd | counts at vctrl = vdd | idd at 2.5 GHz |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 °C | 4.0 GHz | 5.026 GHz | 60 in every period | 1.54 mA |
+| ss_hot, 1.08 V, 125 °C | 2.5 GHz | 3.146 GHz | 95 | 1.34 mA |
+| ff_cold, 1.32 V, -40 °C | 6.5 GHz | 7.543 GHz | 40 | 1.72 mA |
+
+The runaway check fails at all three points: ratio_ok is 0, and fb runs at a fifth to a half of the rate it should, which drives vctrl further up. On the schematic the same divider follows the VCO's f_top at the two points that the sizing checks, so the loss comes from the layout's wiring. The first counter's nodes carry 10 to 30 fF each, and its clock about 30 fF, against 3 to 8 fF of device gates. At ss_hot, 1.08 V, 125 °C the divider follows 2.5 GHz but not 3.0 GHz, so at that point it barely holds the lock frequency itself.
+
+| check | result |
+|---|---|
+| drc, lvs, pex | clean |
+| area | 2,236 µm² |
+| supply current at tt, 1.2 V, 27 °C, 2.5 GHz in | 1.54 mA, against the plan's 1.5 mA for the divider |
+
+## Known issues
+
+The divider does not follow the VCO at vctrl = vdd at any of the three points, so the runaway row div_vco.ratio_ok is not written, and the pending row amblo:cell:div says so. The likelier routes are a compact layout of the first counter, with local wiring in Metal1 and Metal2 in place of the tiers' tracks, or a VCO whose top frequency is clamped nearer the band. The divider draws 1.54 mA at tt, 2.4 % over its share of the power plan. The div bench is not run by signoff at every corner and at both supply and temperature ends, only at the three points above.
