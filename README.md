@@ -433,13 +433,15 @@ The extracted divider does not yet follow the VCO at vctrl = vdd, so the runaway
 
 | run | wall time |
 |---|---|
+| `taskset -c 0,1 bash .ci/run` on a clean clone of commit 272adba, two cores | 2612 s |
+| `taskset -c 0,1 bash .ci/run` on a clean clone of commit 2ea1c3b, two cores | 2907 s |
 | `taskset -c 0,1 bash .ci/run` on a clean clone of commit 5f5bad6, two cores | 2927 s |
 | `taskset -c 0,1 bash .ci/run` on a clean clone of commit 150dda1, two cores | 850 s |
 | `taskset -c 0,1 bash .ci/run` on a clean clone of commit a078896, two cores | 780 s |
 | `taskset -c 0,1 bash .ci/run` on a clean clone of commit 5b2ad1d, two cores | 717 s |
 | `bash .ci/run` on commit 5b2ad1d, eight cores | 257 s |
 
-Most of it is the sign-off. At commit 5f5bad6 its spec check ran for 1282 s and its faults for 1001 s on two cores. The vco bench runs eight extracted VCOs for 20 ns at each of 20 points, about 50 CPU s a point, and the vco_load_off_band fault reruns it at all 20 points one after another. At commit 150dda1 the spec check ran for 637 s. Its runs of the extracted charge pump take about 4 s each, half of it loading the kit's models. The gm/ID tables added about 80 s at commit a078896. At commit 150dda1 the loop command, the filter's layout and its fault added about 70 s more, and the faults took 81 s in all.
+Most of it is the sign-off. At commit 272adba the build took about 12 minutes, with `amblo size pfd` and `amblo size div`, and the spec check then ran for 1143 s. The PFD bench adds about 10 CPU s a point; the pfdcp, div and div_vco benches cost 0.5 to 5 CPU minutes a point and run outside CI. At commit 5f5bad6 its spec check ran for 1282 s and its faults for 1001 s on two cores. The vco bench runs eight extracted VCOs for 20 ns at each of 20 points, about 50 CPU s a point, and the vco_load_off_band fault reruns it at all 20 points one after another. At commit 150dda1 the spec check ran for 637 s. Its runs of the extracted charge pump take about 4 s each, half of it loading the kit's models. The gm/ID tables added about 80 s at commit a078896. At commit 150dda1 the loop command, the filter's layout and its fault added about 70 s more, and the faults took 81 s in all.
 
 ## Sign-off
 
