@@ -10,16 +10,14 @@ package require amblo
 
 # Build the phase as a chain of conditions, one a step, the latest outermost
 # The phase starts at a quarter period back, so that the input starts low.
-set start 1.5e-9
 set phase [expr {-acos(-1) / 2.0}]
 set pieces {}
 set stops {}
-foreach frequency $::amblo::divbench::steps {
-    set span [expr {$::amblo::divbench::step_periods * 25.0 / ($frequency * 1e9)}]
+foreach span [::amblo::divbench::step_spans] {
+    lassign $span frequency start stop
     lappend pieces [list $start $phase [expr {$frequency * 1e9}]]
-    set phase [expr {$phase + 2.0 * acos(-1) * $frequency * 1e9 * $span}]
-    set start [expr {$start + $span}]
-    lappend stops $start
+    set phase [expr {$phase + 2.0 * acos(-1) * $frequency * 1e9 * ($stop - $start)}]
+    lappend stops $stop
 }
 set expression 0
 foreach piece $pieces {

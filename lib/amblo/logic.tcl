@@ -32,7 +32,6 @@ namespace eval ::amblo::logic {
     variable second_scale 1.0
     variable second_buffer {6 3}
     variable small {2 1}
-    variable length 0.13
 }
 
 # Return a MOS entry
@@ -119,8 +118,8 @@ proc ::amblo::logic::keeper {width} {
 }
 
 # Size the PFD from the delay inverters' length and the output drivers' widths
-# Each driver is a {p n} pair.
-proc ::amblo::logic::pfd_sizes {delay_length up_driver dn_driver {balance 1}} {
+# Both halves take the same driver, a {p n} pair.
+proc ::amblo::logic::pfd_sizes {delay_length driver {balance 1}} {
     variable small
     lassign $small p n
     set sizes [dict create]
@@ -129,18 +128,14 @@ proc ::amblo::logic::pfd_sizes {delay_length up_driver dn_driver {balance 1}} {
         switch -glob -- $name {
             mp_delay* { dict set sizes $name [mos $p $delay_length] }
             mn_delay* { dict set sizes $name [mos $n $delay_length] }
-            mp_u_comp - mp_u_true { dict set sizes $name [mos [lindex $up_driver 0]] }
-            mn_u_comp - mn_u_true { dict set sizes $name [mos [lindex $up_driver 1]] }
-            mp_d_comp - mp_d_true { dict set sizes $name [mos [lindex $dn_driver 0]] }
-            mn_d_comp - mn_d_true { dict set sizes $name [mos [lindex $dn_driver 1]] }
-            mp_u_inv1 { dict set sizes $name [mos [third [lindex $up_driver 0]]] }
-            mn_u_inv1 { dict set sizes $name [mos [third [lindex $up_driver 1]]] }
-            mp_d_inv1 { dict set sizes $name [mos [third [lindex $dn_driver 0]]] }
-            mn_d_inv1 { dict set sizes $name [mos [third [lindex $dn_driver 1]]] }
-            mp_?_pass { dict set sizes $name [mos [pass [lindex $up_driver 0]]] }
-            mn_?_pass { dict set sizes $name [mos [pass [lindex $up_driver 1]]] }
-            mp_?_keep* { dict set sizes $name [mos [keeper [lindex $up_driver 0]]] }
-            mn_?_keep* { dict set sizes $name [mos [keeper [lindex $up_driver 1]]] }
+            mp_?_comp - mp_?_true { dict set sizes $name [mos [lindex $driver 0]] }
+            mn_?_comp - mn_?_true { dict set sizes $name [mos [lindex $driver 1]] }
+            mp_?_inv1 { dict set sizes $name [mos [third [lindex $driver 0]]] }
+            mn_?_inv1 { dict set sizes $name [mos [third [lindex $driver 1]]] }
+            mp_?_pass { dict set sizes $name [mos [pass [lindex $driver 0]]] }
+            mn_?_pass { dict set sizes $name [mos [pass [lindex $driver 1]]] }
+            mp_?_keep* { dict set sizes $name [mos [keeper [lindex $driver 0]]] }
+            mn_?_keep* { dict set sizes $name [mos [keeper [lindex $driver 1]]] }
             mp_d_load* { dict set sizes $name [mos $balance] }
             mp_?_clk - mp_?_rst - mp_?_b - mp_nor_* - mp_hold_* { dict set sizes $name [mos 2] }
             mn_?_clk - mn_?_a { dict set sizes $name [mos 2] }
@@ -326,10 +321,9 @@ proc ::amblo::logic::pfd {limits tables pump bench folder workers target devices
     set up_load [expr {max([pump_gate $pump mp_up_sw], [pump_gate $pump mp_up_dump])}]
     set dn_load [expr {max([pump_gate $pump mn_dn_sw], [pump_gate $pump mn_dn_dump])}]
     set balance [expr {max(1.0, $up_load - $dn_load)}]
-    set up_driver [driver $tables $slow $up_load $devices]
-    set dn_driver $up_driver
+    set drive [driver $tables $slow $up_load $devices]
     {*}$say "amblo size pfd: slowest point $slowest, fastest $fastest"
-    {*}$say "amblo size pfd: drivers P/N $up_driver um, DN load made up with [format %g $balance] um of PMOS gate"
+    {*}$say "amblo size pfd: drivers P/N $drive um, DN load made up with [format %g $balance] um of PMOS gate"
 
     # Try the delay lengths at the fastest point, shortest first, as many
     # at once as there are workers, and stop at the first batch that reaches
@@ -340,7 +334,7 @@ proc ::amblo::logic::pfd {limits tables pump bench folder workers target devices
         set batch [lrange $lengths $first [expr {$first + $workers - 1}]]
         set jobs {}
         foreach length $batch {
-            lappend jobs [list "$fastest L=$length" $fastest [pfd_sizes $length $up_driver $dn_driver $balance]]
+            lappend jobs [list "$fastest L=$length" $fastest [pfd_sizes $length $drive $balance]]
         }
         set tried [run_bench pfd $bench $jobs $limits $folder $workers ::amblo::logic::measure_pfd $say]
         foreach length $batch {
@@ -356,7 +350,7 @@ proc ::amblo::logic::pfd {limits tables pump bench folder workers target devices
             $target $fastest $pulse]
     }
     {*}$say "amblo size pfd: delay length $chosen um"
-    set sizes [pfd_sizes $chosen $up_driver $dn_driver $balance]
+    set sizes [pfd_sizes $chosen $drive $balance]
 
     # Predict every point
     set jobs {}
@@ -369,7 +363,7 @@ proc ::amblo::logic::pfd {limits tables pump bench folder workers target devices
         dict set ordered $key [dict get $predicted $key]
     }
     set design [dict create slowest $slowest fastest $fastest pulse_target_ps [format %g $target] \
-        delay_length $chosen driver $up_driver balance [format %g $balance]]
+        delay_length $chosen driver $drive balance [format %g $balance]]
     return [dict create sizes $sizes design $design predicted $ordered]
 }
 
@@ -442,13 +436,13 @@ proc ::amblo::logic::div {limits tables vco_predictions folder workers margin de
     dict for {key point} $points {
         set top [::amblo::predictions::figure $loaded [dict get $point corner] [dict get $point vdd] [dict get $point temp] f_top_ghz]
         lappend ratios $key [expr {$top / [dict get $point speed]}]
-        lappend tops $key [expr {$top * $margin}]
+        lappend tops $key $top
     }
     set hardest [::amblo::size::pick $ratios greatest]
     set highest [::amblo::size::pick $tops greatest]
     set checks [lsort -unique [list $hardest $highest]]
     foreach key $checks {
-        {*}$say [format "amblo size div: checking %s at %g times the VCO's top, %.3f GHz" $key $margin [dict get $tops $key]]
+        {*}$say [format "amblo size div: checking %s at %g times the VCO's top, %.3f GHz" $key $margin [expr {$margin * [dict get $tops $key]}]]
     }
 
     # Try the scales from the least, one at a time, and stop at the first
@@ -457,7 +451,7 @@ proc ::amblo::logic::div {limits tables vco_predictions folder workers margin de
     foreach scale [dict get $div_rules scales] {
         set jobs {}
         foreach key $checks {
-            set body [div_check_body [expr {[dict get $tops $key] * 1e9}] [dict get $div_rules periods]]
+            set body [div_check_body [expr {$margin * [dict get $tops $key] * 1e9}] [dict get $div_rules periods]]
             lappend jobs [list "$key x$scale" $key [div_sizes $scale] $body]
         }
         set tried [run_bench div "" $jobs $limits $folder $workers ::amblo::logic::measure_div $say]
