@@ -68,9 +68,11 @@ set wr_vecnames
 option numdgt=8
 
 * Hold the step at 10 ps, so that a 9 GHz output has 11 points a period.
-* Run 20 ns, and let the post script measure from 12 ns, once a ring at low
-* current has settled.
-tran 10p 20n 0 10p
+* Run 12 ns, and let the post script measure from 6 ns. The steps from
+* 0.6 V up have settled by then at every point, while the lower ones may
+* still be slowing down at cold points. The post script then takes the
+* 0.3 V step's later frequency as an upper bound.
+tran 10p 12n 0 10p
 
 * Write the waveforms for the post script, which measures them
 wrdata vco_waves.txt v(en) v(op1) v(on1) i(vdd1) v(op2) v(on2) i(vdd2) v(op3) v(on3) i(vdd3) v(op4) v(on4) i(vdd4) v(op5) v(on5) i(vdd5) v(op6) v(on6) i(vdd6) v(op7) v(on7) i(vdd7) v(op8) v(on8) i(vdd8)

@@ -4,7 +4,7 @@
 set div [dict create]
 dict set div hardest {sf_cold 1.32 125}
 dict set div highest {ff_cold 1.32 -40}
-dict set div f_top_ghz {7.169}
+dict set div f_top_ghz {7.17}
 dict set div scale {2.0}
 
 set sizes [dict create]

@@ -4,24 +4,24 @@
 # spread over its internal nets. Frequencies are in GHz, Kvco in GHz/V at 2.5 GHz, the current in mA.
 
 set predictions [dict create]
-dict set predictions {tt 1.2 27} {f_low_ghz 0.773962 f_high_ghz 4.56683 f_top_ghz 4.85891 kvco_ghz_v 9.36058 vctrl_target_v 0.593908 idd_ma 1.88112 out_skew_ps 0.0322479 start_ns 0.799813}
-dict set predictions {tt 1.08 -40} {f_low_ghz 0.599742 f_high_ghz 3.75102 f_top_ghz 3.94149 kvco_ghz_v 9.41208 vctrl_target_v 0.676722 idd_ma 1.80341 out_skew_ps 0.0438704 start_ns 1.00511}
-dict set predictions {tt 1.08 125} {f_low_ghz 0.868 f_high_ghz 3.77729 f_top_ghz 3.87045 kvco_ghz_v 7.85579 vctrl_target_v 0.553081 idd_ma 1.82804 out_skew_ps 0.0132154 start_ns 0.91922}
-dict set predictions {tt 1.32 -40} {f_low_ghz 0.813608 f_high_ghz 5.22759 f_top_ghz 6.00749 kvco_ghz_v 11.0528 vctrl_target_v 0.615766 idd_ma 1.98922 out_skew_ps 0.0471018 start_ns 0.675832}
-dict set predictions {tt 1.32 125} {f_low_ghz 1.11914 f_high_ghz 5.04141 f_top_ghz 5.35432 kvco_ghz_v 8.4066 vctrl_target_v 0.494474 idd_ma 2.15804 out_skew_ps 0.0416452 start_ns 0.695228}
-dict set predictions {ss_hot 1.08 125} {f_low_ghz 0.615658 f_high_ghz 3.00767 f_top_ghz 3.09336 kvco_ghz_v 5.87551 vctrl_target_v 0.68124 idd_ma 1.90802 out_skew_ps 0.00431444 start_ns 1.1928}
-dict set predictions {ss_hot 1.08 -40} {f_low_ghz 0.472777 f_high_ghz 2.97848 f_top_ghz 3.17012 kvco_ghz_v 7.48147 vctrl_target_v 0.784897 idd_ma 1.88348 out_skew_ps 0.0494892 start_ns 1.36627}
-dict set predictions {ss_hot 1.32 -40} {f_low_ghz 0.662749 f_high_ghz 4.24259 f_top_ghz 5.06787 kvco_ghz_v 9.89285 vctrl_target_v 0.704647 idd_ma 1.99929 out_skew_ps 0.037857 start_ns 0.856339}
-dict set predictions {ss_hot 1.32 125} {f_low_ghz 0.810583 f_high_ghz 4.11943 f_top_ghz 4.41403 kvco_ghz_v 7.68512 vctrl_target_v 0.601735 idd_ma 2.09078 out_skew_ps 0.0191553 start_ns 0.867794}
-dict set predictions {ff_cold 1.32 -40} {f_low_ghz 1.0064 f_high_ghz 6.40989 f_top_ghz 7.16912 kvco_ghz_v 11.9483 vctrl_target_v 0.523269 idd_ma 2.1039 out_skew_ps 0.0528685 start_ns 0.539886}
-dict set predictions {ff_cold 1.08 -40} {f_low_ghz 0.757881 f_high_ghz 4.70878 f_top_ghz 4.90033 kvco_ghz_v 10.4793 vctrl_target_v 0.576634 idd_ma 1.73789 out_skew_ps 0.0244774 start_ns 0.758765}
-dict set predictions {ff_cold 1.08 125} {f_low_ghz 1.32851 f_high_ghz 4.66062 f_top_ghz 4.76207 kvco_ghz_v 9.02485 vctrl_target_v 0.446815 idd_ma 1.83404 out_skew_ps 0.0214464 start_ns 0.727922}
-dict set predictions {ff_cold 1.32 125} {f_low_ghz 1.66995 f_high_ghz 6.0768 f_top_ghz 6.41567 kvco_ghz_v 8.65672 vctrl_target_v 0.395885 idd_ma 2.48368 out_skew_ps 0.0214371 start_ns 0.569485}
-dict set predictions {sf_cold 1.08 -40} {f_low_ghz 0.613362 f_high_ghz 3.77201 f_top_ghz 4.00107 kvco_ghz_v 9.74306 vctrl_target_v 0.692123 idd_ma 1.78979 out_skew_ps 0.0388175 start_ns 1.00762}
-dict set predictions {sf_cold 1.08 125} {f_low_ghz 0.835595 f_high_ghz 3.80152 f_top_ghz 3.91367 kvco_ghz_v 8.18134 vctrl_target_v 0.573075 idd_ma 1.82427 out_skew_ps 0.0149665 start_ns 0.915851}
-dict set predictions {sf_cold 1.32 -40} {f_low_ghz 0.844148 f_high_ghz 5.1927 f_top_ghz 6.07247 kvco_ghz_v 11.3131 vctrl_target_v 0.632991 idd_ma 2.0029 out_skew_ps 0.0527062 start_ns 0.676707}
-dict set predictions {sf_cold 1.32 125} {f_low_ghz 1.07689 f_high_ghz 5.04465 f_top_ghz 5.40174 kvco_ghz_v 9.06723 vctrl_target_v 0.516386 idd_ma 2.19378 out_skew_ps 0.0387478 start_ns 0.693388}
-dict set predictions {fs_hot 1.32 125} {f_low_ghz 1.16023 f_high_ghz 4.97931 f_top_ghz 5.24732 kvco_ghz_v 8.52526 vctrl_target_v 0.478148 idd_ma 2.16303 out_skew_ps 0.0210784 start_ns 0.684142}
-dict set predictions {fs_hot 1.08 -40} {f_low_ghz 0.536036 f_high_ghz 3.69445 f_top_ghz 3.84677 kvco_ghz_v 9.08371 vctrl_target_v 0.664008 idd_ma 1.83119 out_skew_ps 0.0486654 start_ns 0.98073}
-dict set predictions {fs_hot 1.08 125} {f_low_ghz 0.894869 f_high_ghz 3.69599 f_top_ghz 3.76997 kvco_ghz_v 7.4007 vctrl_target_v 0.539312 idd_ma 1.84149 out_skew_ps 0.00901347 start_ns 0.900725}
-dict set predictions {fs_hot 1.32 -40} {f_low_ghz 0.735267 f_high_ghz 5.24691 f_top_ghz 5.92708 kvco_ghz_v 10.872 vctrl_target_v 0.600032 idd_ma 1.99125 out_skew_ps 0.0319562 start_ns 0.655862}
+dict set predictions {tt 1.2 27} {f_high_ghz 4.56649 f_top_ghz 4.85859 f_low_ghz 0.818078 kvco_ghz_v 9.3583 vctrl_target_v 0.593913 idd_ma 1.88299 out_skew_ps 0.0401618 start_ns 0.799813}
+dict set predictions {tt 1.08 -40} {f_high_ghz 3.75086 f_top_ghz 3.94185 f_low_ghz 0.644705 kvco_ghz_v 9.41214 vctrl_target_v 0.676723 idd_ma 1.80289 out_skew_ps 0.00584736 start_ns 1.00511}
+dict set predictions {tt 1.08 125} {f_high_ghz 3.77753 f_top_ghz 3.87036 f_low_ghz 0.903248 kvco_ghz_v 7.85688 vctrl_target_v 0.553093 idd_ma 1.82528 out_skew_ps 0.00628799 start_ns 0.91922}
+dict set predictions {tt 1.32 -40} {f_high_ghz 5.22773 f_top_ghz 6.00802 f_low_ghz 0.862028 kvco_ghz_v 11.0507 vctrl_target_v 0.61577 idd_ma 1.99023 out_skew_ps 0.0255358 start_ns 0.675832}
+dict set predictions {tt 1.32 125} {f_high_ghz 5.04169 f_top_ghz 5.35408 f_low_ghz 1.15929 kvco_ghz_v 8.39248 vctrl_target_v 0.494478 idd_ma 2.1692 out_skew_ps 0.0449071 start_ns 0.695228}
+dict set predictions {ss_hot 1.08 125} {f_high_ghz 3.0077 f_top_ghz 3.09338 f_low_ghz 0.660734 kvco_ghz_v 5.8745 vctrl_target_v 0.681246 idd_ma 1.909 out_skew_ps 0.325749 start_ns 1.1928}
+dict set predictions {ss_hot 1.08 -40} {f_high_ghz 2.97865 f_top_ghz 3.17015 f_low_ghz 0.506223 kvco_ghz_v 7.48204 vctrl_target_v 0.784887 idd_ma 1.88617 out_skew_ps 0.130602 start_ns 1.36627}
+dict set predictions {ss_hot 1.32 -40} {f_high_ghz 4.24202 f_top_ghz 5.06811 f_low_ghz 0.709788 kvco_ghz_v 9.89185 vctrl_target_v 0.704644 idd_ma 1.99404 out_skew_ps 0.143931 start_ns 0.856339}
+dict set predictions {ss_hot 1.32 125} {f_high_ghz 4.11941 f_top_ghz 4.41427 f_low_ghz 0.856875 kvco_ghz_v 7.68606 vctrl_target_v 0.601714 idd_ma 2.09446 out_skew_ps 0.123644 start_ns 0.867794}
+dict set predictions {ff_cold 1.32 -40} {f_high_ghz 6.41084 f_top_ghz 7.17036 f_low_ghz 1.06861 kvco_ghz_v 11.9538 vctrl_target_v 0.523253 idd_ma 2.10757 out_skew_ps 0.00654039 start_ns 0.539886}
+dict set predictions {ff_cold 1.08 -40} {f_high_ghz 4.70881 f_top_ghz 4.90067 f_low_ghz 0.812335 kvco_ghz_v 10.4783 vctrl_target_v 0.576639 idd_ma 1.73745 out_skew_ps 0.00744741 start_ns 0.758765}
+dict set predictions {ff_cold 1.08 125} {f_low_ghz 1.33939 f_high_ghz 4.66044 f_top_ghz 4.76207 kvco_ghz_v 9.02964 vctrl_target_v 0.446844 idd_ma 1.83385 out_skew_ps 0.104171 start_ns 0.727922}
+dict set predictions {ff_cold 1.32 125} {f_low_ghz 1.68041 f_high_ghz 6.0772 f_top_ghz 6.41529 kvco_ghz_v 8.55119 vctrl_target_v 0.395846 idd_ma 2.47907 out_skew_ps 0.0153081 start_ns 0.569485}
+dict set predictions {sf_cold 1.08 -40} {f_high_ghz 3.77184 f_top_ghz 4.00113 f_low_ghz 0.659801 kvco_ghz_v 9.74279 vctrl_target_v 0.692126 idd_ma 1.79051 out_skew_ps 0.0117412 start_ns 1.00762}
+dict set predictions {sf_cold 1.08 125} {f_high_ghz 3.80145 f_top_ghz 3.91354 f_low_ghz 0.876551 kvco_ghz_v 8.18472 vctrl_target_v 0.573094 idd_ma 1.82264 out_skew_ps 0.0438851 start_ns 0.915851}
+dict set predictions {sf_cold 1.32 -40} {f_high_ghz 5.19283 f_top_ghz 6.07273 f_low_ghz 0.900093 kvco_ghz_v 11.3116 vctrl_target_v 0.632992 idd_ma 2.00681 out_skew_ps 0.021583 start_ns 0.676707}
+dict set predictions {sf_cold 1.32 125} {f_high_ghz 5.04498 f_top_ghz 5.40179 f_low_ghz 1.13047 kvco_ghz_v 9.06778 vctrl_target_v 0.516384 idd_ma 2.20047 out_skew_ps 0.112655 start_ns 0.693388}
+dict set predictions {fs_hot 1.32 125} {f_low_ghz 1.18518 f_high_ghz 4.97965 f_top_ghz 5.24732 kvco_ghz_v 8.52161 vctrl_target_v 0.478155 idd_ma 2.16499 out_skew_ps 0.0070009 start_ns 0.684142}
+dict set predictions {fs_hot 1.08 -40} {f_high_ghz 3.69432 f_top_ghz 3.84673 f_low_ghz 0.579326 kvco_ghz_v 9.08351 vctrl_target_v 0.66401 idd_ma 1.83128 out_skew_ps 0.0188354 start_ns 0.98073}
+dict set predictions {fs_hot 1.08 125} {f_low_ghz 0.917581 f_high_ghz 3.69571 f_top_ghz 3.7702 kvco_ghz_v 7.40223 vctrl_target_v 0.539306 idd_ma 1.83532 out_skew_ps 0.0568463 start_ns 0.900725}
+dict set predictions {fs_hot 1.32 -40} {f_high_ghz 5.24718 f_top_ghz 5.92674 f_low_ghz 0.77986 kvco_ghz_v 10.875 vctrl_target_v 0.600032 idd_ma 1.99195 out_skew_ps 0.00727081 start_ns 0.655862}

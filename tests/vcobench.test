@@ -176,10 +176,10 @@ test vcobench-edge-high {2.79 GHz at 0.9 V reads just short of the 2.8 GHz edge}
     expr {[dict get $figures f_high_ghz] < 2.8 && [dict get $figures f_high_ghz] > 2.789}
 } -result 1
 
-test vcobench-late {a ring that starts 10 ns late keeps its frequencies and shows the late start} -body {
+test vcobench-late {a ring that starts 5 ns late keeps its frequencies and shows the late start} -body {
     lassign [measured late] figures notes
     list [near [dict get $figures f_high_ghz]] [near [dict get $figures start_ns]]
-} -result {3.5 9.508}
+} -result {3.5 4.508}
 
 test vcobench-never {a ring that never starts gives no figure at all} -body {
     measured never
@@ -194,6 +194,28 @@ test vcobench-drift {steps still settling or stopping in the window give no figu
     lassign [measured drift] figures notes
     list [dict exists $figures f_low_ghz] [dict exists $figures f_top_ghz] $notes
 } -result {0 0 {{step 0.3 has not settled by the end of the run} {step vdd has not settled by the end of the run}}}
+
+test vcobench-slowing-low {a lowest step still slowing down gives its later frequency as f_low, with a note} -body {
+    lassign [measured slowing] figures notes
+    set f [dict get $figures f_low_ghz]
+    list [expr {$f >= 1.0 && $f < 1.03}] [lindex $notes end]
+} -result {1 {step 0.3 is still slowing down, so f_low_ghz is its later frequency, which bounds it from above}}
+
+test vcobench-slowing-high {a 0.9 V step still slowing down gives no f_high, while Kvco stands} -body {
+    lassign [measured slowing] figures notes
+    list [dict exists $figures f_high_ghz] [near [dict get $figures kvco_ghz_v]]
+} -result {0 2}
+
+test vcobench-speeding-low {a lowest step still speeding up gives no f_low} -body {
+    lassign [measured drift] figures notes
+    dict exists $figures f_low_ghz
+} -result 0
+
+test vcobench-bound-order {the bound takes the later periods, whichever half is longer} -body {
+    set slowing [::amblo::vcobench::slowing_bound {0 1e-9 2e-9 3.2e-9 4.4e-9} 4.5e-9]
+    set speeding [::amblo::vcobench::slowing_bound {0 1.2e-9 2.4e-9 3.4e-9 4.4e-9} 4.5e-9]
+    list [near $slowing] $speeding
+} -result {8.333e+08 {}}
 
 puts "vcobench.test: reading waveforms"
 

@@ -4,11 +4,14 @@ namespace eval ::amblo::vcobench {
     # Control voltage of each step of benches/vco.sp; the last is vdd
     variable steps {0.3 0.4 0.5 0.6 0.7 0.8 0.9 vdd}
 
-    # Measure from 12 ns to the end. A ring at low current takes several
+    # Measure from 6 ns to the end. A ring at low current takes several
     # nanoseconds to reach its steady period, so a step whose earlier and
     # later periods differ by more than 3 % has not settled and gives no
     # figure. A step with under three edges in the window has stopped.
-    variable window_start 12e-9
+    # The one exception is the lowest step while it is still slowing down:
+    # its later frequency bounds its final one from above, which is the
+    # side that the band's low edge needs.
+    variable window_start 6e-9
     variable settle_share 0.03
     variable least_edges 3
     variable enable_level 0.5
@@ -126,6 +129,19 @@ namespace eval ::amblo::vcobench {
         return $last_v
     }
 
+    # Return the mean period of the earlier and of the later half of the edges
+    proc period_halves {edges} {
+        set periods {}
+        foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
+            lappend periods [expr {$later - $earlier}]
+        }
+        set half [expr {[llength $periods] / 2}]
+        set early [lrange $periods 0 [expr {$half - 1}]]
+        set late [lrange $periods $half end]
+        return [list [expr {[tcl::mathop::+ {*}$early] / [llength $early]}] \
+            [expr {[tcl::mathop::+ {*}$late] / [llength $late]}]]
+    }
+
     # Frequency from the later half of the window's periods
     # Return 0 for a stopped step, and an empty string when the earlier and
     # later periods differ by more than the settling share or the edges end
@@ -136,16 +152,26 @@ namespace eval ::amblo::vcobench {
         if {[llength $edges] < $least_edges} {
             return 0.0
         }
-        set periods {}
-        foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
-            lappend periods [expr {$later - $earlier}]
-        }
-        set half [expr {[llength $periods] / 2}]
-        set early [lrange $periods 0 [expr {$half - 1}]]
-        set late [lrange $periods $half end]
-        set mean_early [expr {[tcl::mathop::+ {*}$early] / [llength $early]}]
-        set mean_late [expr {[tcl::mathop::+ {*}$late] / [llength $late]}]
+        lassign [period_halves $edges] mean_early mean_late
         if {abs($mean_late - $mean_early) > $settle_share * $mean_late} {
+            return ""
+        }
+        if {$end - [lindex $edges end] > 2.0 * $mean_late} {
+            return ""
+        }
+        return [expr {1.0 / $mean_late}]
+    }
+
+    # Return the later frequency of a step whose periods still lengthen
+    # Return nothing for a step that has settled, is speeding up or stops.
+    proc slowing_bound {edges end} {
+        variable settle_share
+        variable least_edges
+        if {[llength $edges] < $least_edges} {
+            return ""
+        }
+        lassign [period_halves $edges] mean_early mean_late
+        if {$mean_late - $mean_early <= $settle_share * $mean_late} {
             return ""
         }
         if {$end - [lindex $edges end] > 2.0 * $mean_late} {
@@ -169,8 +195,9 @@ namespace eval ::amblo::vcobench {
             set rising_p [crossings $times [dict get $columns v(op$k)] $half rise $from]
             set rising_n [crossings $times [dict get $columns v(on$k)] $half rise $from]
             set f [settled_frequency $rising_p $end]
-            set row [dict create f $f current [mean_current $times [dict get $columns i(vdd$k)] $from] skew ""]
+            set row [dict create f $f current [mean_current $times [dict get $columns i(vdd$k)] $from] skew "" bound ""]
             if {$f eq ""} {
+                dict set row bound [slowing_bound $rising_p $end]
                 lappend notes "step [lindex $labels [expr {$k - 1}]] has not settled by the end of the run"
             } elseif {$f > 0} {
                 dict set row skew [skew $rising_p $rising_n [expr {1.0 / $f}]]
@@ -242,6 +269,13 @@ namespace eval ::amblo::vcobench {
             if {$f ne ""} {
                 dict set figures $name [expr {$f / 1e9}]
             }
+        }
+
+        # Bound a lowest step that is still slowing down from above
+        set bound [dict get [lindex $rows 0] bound]
+        if {![dict exists $figures f_low_ghz] && $bound ne ""} {
+            dict set figures f_low_ghz [expr {$bound / 1e9}]
+            lappend notes "step [lindex $steps 0] is still slowing down, so f_low_ghz is its later frequency, which bounds it from above"
         }
 
         # Slope, current and skew at the target, between 0.3 V and 0.9 V

@@ -18,7 +18,7 @@ proc pulse {name node frequency delay} {
 # Write one deck from a list of steps, each {frequency delay skew}
 # A frequency of 0 holds both outputs low. A step may instead be a list
 # whose first word is "lines" followed by its own source lines.
-proc deck {name about steps {stop 20e-9}} {
+proc deck {name about steps {stop 12e-9}} {
     set lines [list "* $about" \
         "* Written by tests/cases/vco_pulses.tcl; rebuild it with that script instead of editing it." \
         ".param vdd=1.2" \
@@ -74,16 +74,16 @@ deck edges "Just past the band edges: 2.21 GHz at 0.3 V and 2.79 GHz at 0.9 V" {
     {2.90e9 1.0e-9 0}
 }
 
-# Every output starts 10 ns after en
-deck late "A ring that starts late: every output from 10 ns" {
-    {1.0e9 10e-9 0}
-    {1.5e9 10e-9 0}
-    {2.0e9 10e-9 0}
-    {2.4e9 10e-9 0}
-    {2.6e9 10e-9 0}
-    {3.0e9 10e-9 0}
-    {3.5e9 10e-9 0}
-    {4.0e9 10e-9 0}
+# Every output starts 5 ns after en
+deck late "A ring that starts late: every output from 5 ns" {
+    {1.0e9 5e-9 0}
+    {1.5e9 5e-9 0}
+    {2.0e9 5e-9 0}
+    {2.4e9 5e-9 0}
+    {2.6e9 5e-9 0}
+    {3.0e9 5e-9 0}
+    {3.5e9 5e-9 0}
+    {4.0e9 5e-9 0}
 }
 
 # Nothing ever runs
@@ -103,12 +103,12 @@ deck stopped "A ring stopped at 0.3 V that runs at the higher steps" {
     {4.0e9 1.0e-9 0}
 }
 
-# The lowest step changes from 1.0 GHz to 1.1 GHz at 16 ns, and the
-# highest stops at 15 ns
-deck drift "A ring still settling at 0.3 V, and one that stops at vdd" [list \
+# The lowest step speeds up from 1.0 GHz to 1.1 GHz at 9 ns, and the
+# highest stops at 10 ns
+deck drift "A ring still speeding up at 0.3 V, and one that stops at vdd" [list \
     [list lines \
         [pulse va%K a%K 1.0e9 1.0e-9] [pulse vb%K b%K 1.1e9 1.0e-9] \
-        "bop%K op%K 0 v = time < 16n ? v(a%K) : v(b%K)" "bon%K on%K 0 v = time < 16n ? v(a%K) : v(b%K)"] \
+        "bop%K op%K 0 v = time < 9n ? v(a%K) : v(b%K)" "bon%K on%K 0 v = time < 9n ? v(a%K) : v(b%K)"] \
     {1.5e9 1.0e-9 0} \
     {2.0e9 1.0e-9 0} \
     {2.4e9 1.0e-9 0} \
@@ -117,7 +117,29 @@ deck drift "A ring still settling at 0.3 V, and one that stops at vdd" [list \
     {3.5e9 1.0e-9 0} \
     [list lines \
         [pulse vc%K c%K 4.0e9 1.0e-9] \
-        "bop%K op%K 0 v = time < 15n ? v(c%K) : 0" "bon%K on%K 0 v = 0"]]
+        "bop%K op%K 0 v = time < 10n ? v(c%K) : 0" "bon%K on%K 0 v = 0"]]
+
+# Return the lines of a step that changes frequency at 9 ns
+# The later source's edges follow the earlier one's last edge by one of its
+# own periods, so that no period in between is short.
+proc change {before after} {
+    set last [expr {1e-9 + floor((9e-9 - 1e-9) * $before) / $before}]
+    set period [expr {1.0 / $after}]
+    set delay [expr {fmod($last + $period, $period)}]
+    return [list lines [pulse va%K a%K $before 1.0e-9] [pulse vb%K b%K $after $delay] \
+        "bop%K op%K 0 v = time < 9n ? v(a%K) : v(b%K)" "bon%K on%K 0 v = time < 9n ? v(a%K) : v(b%K)"]
+}
+
+# The lowest and the 0.9 V steps slow down by a tenth at 9 ns
+deck slowing "Rings still slowing down at 0.3 V and at 0.9 V" [list \
+    [change 1.1e9 1.0e9] \
+    {1.5e9 1.0e-9 0} \
+    {2.0e9 1.0e-9 0} \
+    {2.4e9 1.0e-9 0} \
+    {2.6e9 1.0e-9 0} \
+    {3.0e9 1.0e-9 0} \
+    [change 3.85e9 3.5e9] \
+    {4.0e9 1.0e-9 0}]
 
 # The skew bench's two steps around 2.5 GHz, out_n 1.5 ps early
 proc skew_deck {} {

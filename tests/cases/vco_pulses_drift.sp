@@ -1,4 +1,4 @@
-* A ring still settling at 0.3 V, and one that stops at vdd
+* A ring still speeding up at 0.3 V, and one that stops at vdd
 * Written by tests/cases/vco_pulses.tcl; rebuild it with that script instead of editing it.
 .param vdd=1.2
 ven en 0 pulse(0 {vdd} 0.5n 20p 20p 1 2)
@@ -6,8 +6,8 @@ vdd1 vdd1 0 {vdd}
 rload1 vdd1 0 1k
 va1 a1 0 pulse(0 {vdd} 1e-09 2e-11 2e-11 4.8e-10 1e-09)
 vb1 b1 0 pulse(0 {vdd} 1e-09 2e-11 2e-11 4.34545e-10 9.09091e-10)
-bop1 op1 0 v = time < 16n ? v(a1) : v(b1)
-bon1 on1 0 v = time < 16n ? v(a1) : v(b1)
+bop1 op1 0 v = time < 9n ? v(a1) : v(b1)
+bon1 on1 0 v = time < 9n ? v(a1) : v(b1)
 vdd2 vdd2 0 {vdd}
 rload2 vdd2 0 1k
 vop2 op2 0 pulse(0 {vdd} 1e-09 2e-11 2e-11 3.13333e-10 6.66667e-10)
@@ -35,13 +35,13 @@ von7 on7 0 pulse(0 {vdd} 1.14286e-09 2e-11 2e-11 1.22857e-10 2.85714e-10)
 vdd8 vdd8 0 {vdd}
 rload8 vdd8 0 1k
 vc8 c8 0 pulse(0 {vdd} 1e-09 2e-11 2e-11 1.05e-10 2.5e-10)
-bop8 op8 0 v = time < 15n ? v(c8) : 0
+bop8 op8 0 v = time < 10n ? v(c8) : 0
 bon8 on8 0 v = 0
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-tran 10p 2e-08 0 10p
+tran 10p 1.2e-08 0 10p
 wrdata vco_waves.txt v(en) v(op1) v(on1) i(vdd1) v(op2) v(on2) i(vdd2) v(op3) v(on3) i(vdd3) v(op4) v(on4) i(vdd4) v(op5) v(on5) i(vdd5) v(op6) v(on6) i(vdd6) v(op7) v(on7) i(vdd7) v(op8) v(on8) i(vdd8)
 .endc
 .end

@@ -38,7 +38,7 @@ von8 on8 0 pulse(0 {vdd} 1.125e-09 2e-11 2e-11 1.05e-10 2.5e-10)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-tran 10p 2e-08 0 10p
+tran 10p 1.2e-08 0 10p
 wrdata vco_waves.txt v(en) v(op1) v(on1) i(vdd1) v(op2) v(on2) i(vdd2) v(op3) v(on3) i(vdd3) v(op4) v(on4) i(vdd4) v(op5) v(on5) i(vdd5) v(op6) v(on6) i(vdd6) v(op7) v(on7) i(vdd7) v(op8) v(on8) i(vdd8)
 .endc
 .end

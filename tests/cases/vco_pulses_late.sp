@@ -1,44 +1,44 @@
-* A ring that starts late: every output from 10 ns
+* A ring that starts late: every output from 5 ns
 * Written by tests/cases/vco_pulses.tcl; rebuild it with that script instead of editing it.
 .param vdd=1.2
 ven en 0 pulse(0 {vdd} 0.5n 20p 20p 1 2)
 vdd1 vdd1 0 {vdd}
 rload1 vdd1 0 1k
-vop1 op1 0 pulse(0 {vdd} 1e-08 2e-11 2e-11 4.8e-10 1e-09)
-von1 on1 0 pulse(0 {vdd} 1.05e-08 2e-11 2e-11 4.8e-10 1e-09)
+vop1 op1 0 pulse(0 {vdd} 5e-09 2e-11 2e-11 4.8e-10 1e-09)
+von1 on1 0 pulse(0 {vdd} 5.5e-09 2e-11 2e-11 4.8e-10 1e-09)
 vdd2 vdd2 0 {vdd}
 rload2 vdd2 0 1k
-vop2 op2 0 pulse(0 {vdd} 1e-08 2e-11 2e-11 3.13333e-10 6.66667e-10)
-von2 on2 0 pulse(0 {vdd} 1.03333e-08 2e-11 2e-11 3.13333e-10 6.66667e-10)
+vop2 op2 0 pulse(0 {vdd} 5e-09 2e-11 2e-11 3.13333e-10 6.66667e-10)
+von2 on2 0 pulse(0 {vdd} 5.33333e-09 2e-11 2e-11 3.13333e-10 6.66667e-10)
 vdd3 vdd3 0 {vdd}
 rload3 vdd3 0 1k
-vop3 op3 0 pulse(0 {vdd} 1e-08 2e-11 2e-11 2.3e-10 5e-10)
-von3 on3 0 pulse(0 {vdd} 1.025e-08 2e-11 2e-11 2.3e-10 5e-10)
+vop3 op3 0 pulse(0 {vdd} 5e-09 2e-11 2e-11 2.3e-10 5e-10)
+von3 on3 0 pulse(0 {vdd} 5.25e-09 2e-11 2e-11 2.3e-10 5e-10)
 vdd4 vdd4 0 {vdd}
 rload4 vdd4 0 1k
-vop4 op4 0 pulse(0 {vdd} 1e-08 2e-11 2e-11 1.88333e-10 4.16667e-10)
-von4 on4 0 pulse(0 {vdd} 1.02083e-08 2e-11 2e-11 1.88333e-10 4.16667e-10)
+vop4 op4 0 pulse(0 {vdd} 5e-09 2e-11 2e-11 1.88333e-10 4.16667e-10)
+von4 on4 0 pulse(0 {vdd} 5.20833e-09 2e-11 2e-11 1.88333e-10 4.16667e-10)
 vdd5 vdd5 0 {vdd}
 rload5 vdd5 0 1k
-vop5 op5 0 pulse(0 {vdd} 1e-08 2e-11 2e-11 1.72308e-10 3.84615e-10)
-von5 on5 0 pulse(0 {vdd} 1.01923e-08 2e-11 2e-11 1.72308e-10 3.84615e-10)
+vop5 op5 0 pulse(0 {vdd} 5e-09 2e-11 2e-11 1.72308e-10 3.84615e-10)
+von5 on5 0 pulse(0 {vdd} 5.19231e-09 2e-11 2e-11 1.72308e-10 3.84615e-10)
 vdd6 vdd6 0 {vdd}
 rload6 vdd6 0 1k
-vop6 op6 0 pulse(0 {vdd} 1e-08 2e-11 2e-11 1.46667e-10 3.33333e-10)
-von6 on6 0 pulse(0 {vdd} 1.01667e-08 2e-11 2e-11 1.46667e-10 3.33333e-10)
+vop6 op6 0 pulse(0 {vdd} 5e-09 2e-11 2e-11 1.46667e-10 3.33333e-10)
+von6 on6 0 pulse(0 {vdd} 5.16667e-09 2e-11 2e-11 1.46667e-10 3.33333e-10)
 vdd7 vdd7 0 {vdd}
 rload7 vdd7 0 1k
-vop7 op7 0 pulse(0 {vdd} 1e-08 2e-11 2e-11 1.22857e-10 2.85714e-10)
-von7 on7 0 pulse(0 {vdd} 1.01429e-08 2e-11 2e-11 1.22857e-10 2.85714e-10)
+vop7 op7 0 pulse(0 {vdd} 5e-09 2e-11 2e-11 1.22857e-10 2.85714e-10)
+von7 on7 0 pulse(0 {vdd} 5.14286e-09 2e-11 2e-11 1.22857e-10 2.85714e-10)
 vdd8 vdd8 0 {vdd}
 rload8 vdd8 0 1k
-vop8 op8 0 pulse(0 {vdd} 1e-08 2e-11 2e-11 1.05e-10 2.5e-10)
-von8 on8 0 pulse(0 {vdd} 1.0125e-08 2e-11 2e-11 1.05e-10 2.5e-10)
+vop8 op8 0 pulse(0 {vdd} 5e-09 2e-11 2e-11 1.05e-10 2.5e-10)
+von8 on8 0 pulse(0 {vdd} 5.125e-09 2e-11 2e-11 1.05e-10 2.5e-10)
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-tran 10p 2e-08 0 10p
+tran 10p 1.2e-08 0 10p
 wrdata vco_waves.txt v(en) v(op1) v(on1) i(vdd1) v(op2) v(on2) i(vdd2) v(op3) v(on3) i(vdd3) v(op4) v(on4) i(vdd4) v(op5) v(on5) i(vdd5) v(op6) v(on6) i(vdd6) v(op7) v(on7) i(vdd7) v(op8) v(on8) i(vdd8)
 .endc
 .end

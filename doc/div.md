@@ -57,6 +57,27 @@ The runaway check fails at all three points: ratio_ok is 0, and fb runs at a fif
 | area | 2,236 µm² |
 | supply current at tt, 1.2 V, 27 °C, 2.5 GHz in | 1.54 mA, against the plan's 1.5 mA for the divider |
 
+## Speed of the first counter
+
+Probe runs outside the repository, in the working tree of commit 79a2d9a, looked for the first counter's own limit. Each ran the divider's schematic at tt, 1.2 V, 27 °C, from ideal differential pulses at fixed frequencies, with a capacitor added to every internal net of the first counter and a larger one on its clock, and counted in_p's edges in each fb period as `amblo size div` does. The table gives the highest frequency tried that divided by 25 and the lowest that did not. The steps were 0.5 GHz, and 1 GHz above 5 GHz for the ideal clock and the ring.
+
+| first counter | added wiring, node and clock | divides by 25 at | fails at |
+|---|---|---|---|
+| scale 2, as built | none | 5.0 GHz | 5.5 GHz |
+| scale 2, as built | 5 fF and 20 fF | 4.5 GHz | 5.0 GHz |
+| scale 2, as built | 10 fF and 40 fF | none of those tried | 4.0 GHz |
+| scale 3 | 5 fF and 20 fF | 4.5 GHz | 5.0 GHz |
+| precharge PMOS twice as wide, evaluating NMOS two thirds | 5 fF and 20 fF | 5.0 GHz | 5.5 GHz |
+| precharge PMOS twice as wide, alone or with a wider input stage, output stage or last clock buffer | 5 fF and 20 fF | 4.5 GHz | 5.0 GHz |
+| the q2 inverter at twice and four times its width | none | 5.0 GHz | 5.5 GHz |
+| without the reset devices in series with the output stages | 5 fF and 20 fF | 4.5 GHz | 5.0 GHz |
+| the clock buffer replaced by an ideal clock with 15 ps edges | 5 fF and 20 fF | 5.0 GHz | 6.0 GHz |
+| five flip-flops in a one-hot ring with no NOR | 5 fF and 20 fF | none | 5.0 GHz |
+
+The extracted VCO reaches 5.03 GHz at vctrl = vdd at this point, and the extracted first counter carries 10 to 30 fF a node. Even with an ideal clock, the flip-flops stop at 5 to 6 GHz, so neither the clock buffer nor the sizing is the limit. Each flip-flop must pass its data through two stacked stages in each half of the clock, while the two-stage ring of the VCO needs one stage delay for each quarter period. A divide-by-five in this logic therefore cannot follow the ring at vctrl = vdd. The one-hot ring lost its token because an output that must fall had only the clock's high half to do it.
+
+These runs leave two routes. The first counter can be built in current-mode logic, which costs a bias and part of the power plan. Or the VCO's top frequency can be clamped, but that alone does not close the slow point, where the divider fails at 3.0 GHz and the VCO reaches 3.15 GHz.
+
 ## Known issues
 
 The divider does not follow the VCO at vctrl = vdd at any of the three points, so the runaway row div_vco.ratio_ok is not written, and the pending row amblo:cell:div says so. The likelier routes are a compact layout of the first counter, with local wiring in Metal1 and Metal2 in place of the tiers' tracks, or a VCO whose top frequency is clamped nearer the band. The divider draws 1.54 mA at tt, 2.4 % over its share of the power plan. The div bench is not run by signoff at every corner and at both supply and temperature ends, only at the three points above.

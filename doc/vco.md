@@ -84,7 +84,9 @@ A p+ ring 0.3 µm wide, 1.5 µm outside everything, closes around the cell and i
 
 ## Benches
 
-`benches/vco.sp` runs eight VCOs with vctrl at 0.3 V to 0.9 V in 0.1 V steps and at vdd, each with its own supply and one inverter as wide as three of the divider's clocked gates on each output. en rises at 0.5 ns from the DC point, with no initial condition. The run is 20 ns long, and `benches/vco_post.tcl` measures from 12 ns. A step whose earlier and later periods in the window differ by more than 3 %, or whose edges end more than two periods before the run, gives no figure and a note.
+`benches/vco.sp` runs eight VCOs with vctrl at 0.3 V to 0.9 V in 0.1 V steps and at vdd, each with its own supply and one inverter as wide as three of the divider's clocked gates on each output. en rises at 0.5 ns from the DC point, with no initial condition. The run is 12 ns long, and `benches/vco_post.tcl` measures from 6 ns. A step whose earlier and later periods in the window differ by more than 3 %, or whose edges end more than two periods before the run, gives no figure and a note.
+
+The 0.3 V step is the exception. At the cold points its ring is still slowing down at 12 ns, so while its later periods are the longer ones, f_low_ghz is its frequency over those later periods, and a note says so. That figure bounds the settled one from above, which is the safe side for the band's low edge. The steps from 0.6 V up settle within the window at every point. Up to commit 79a2d9a the run was 20 ns long and measured from 12 ns. Its waveforms from that commit's CI, cut at 12 ns and measured from 6 ns, gave f_high and f_top within 0.013 % of the 20 ns figures at all 20 points, Kvco within 0.92 %, the current within 0.42 %, and start_ns unchanged. f_low rose by at most 7.1 %, to 0.574 GHz at fs_hot, 1.08 V, -40 °C. The output skew, a fraction of a ps, moved by up to 0.28 ps, and stayed under its 1 ps stretch limit at every point.
 
 | figure | meaning |
 |---|---|
@@ -118,6 +120,14 @@ The `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit 5
 
 At the fast point, 2.5 GHz sits at 0.39 V, and at the slow one at 0.78 V.
 
+The figures above come from the 20 ns bench. With the 12 ns bench, `signoff run signoff/pll.toml --only spec,faults,rebuilt` on six cores, in the working tree after commit 79a2d9a, gave the same worst f_high and start_ns, and these.
+
+| row | worst, 12 ns bench | where |
+|---|---|---|
+| vco_band_low | 1.721 GHz | ff_cold, 1.32 V, 125 °C |
+| kvco_prediction | 5.82 % | fs_hot, 1.32 V, -40 °C |
+| vco_out_skew, stretch | 0.889 ps | sf_cold, 1.32 V, 125 °C |
+
 Extraction slows the cell by 3 to 6 %. These figures come from `signoff sim signoff/pll.toml vco` with and without `--schematic`, run in the working tree before commit f0e84c4 at the two points.
 
 | point | f_high, schematic | f_high, extracted | f_top, schematic | f_top, extracted |
@@ -146,7 +156,7 @@ The groups add to 2.3 ps in quadrature. For every one of 20 runs to stay under 1
 
 | fault | patch | caught by | clean margin |
 |---|---|---|---|
-| vco_load_off_band | shrinks mp_diode from 24 µm to 1 µm, so the feed mirrors the converter 384 times | vco_band_low: 3.66 GHz at ff_cold, 1.32 V, 125 °C and 2.87 GHz at ff_cold, 1.08 V, 125 °C; at the other 18 points the 0.3 V step did not settle and gave no figure | 1.713 GHz against 2.2 GHz |
+| vco_load_off_band | shrinks mp_diode from 24 µm to 1 µm, so the feed mirrors the converter 384 times | vco_band_low: 3.66 GHz at ff_cold, 1.32 V, 125 °C and 2.87 GHz at ff_cold, 1.08 V, 125 °C; at the other 18 points the 0.3 V step did not settle and gave no figure. With the 12 ns bench it gave a figure at all 20 points, 5 of them above 2.2 GHz, the highest 3.87 GHz at ff_cold, 1.32 V, 125 °C | 1.713 GHz against 2.2 GHz, and 1.721 GHz with the 12 ns bench |
 | guard_ring_removed | drops the call that draws the guard ring | `make check-guard`, which says "guard ring" | the clean cell passes |
 
 Each fault's build remakes only the VCO. `tests/fault_vco.test` checks that both patches apply and change only what they say.
