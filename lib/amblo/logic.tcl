@@ -248,23 +248,9 @@ proc ::amblo::logic::run_bench {cell bench jobs limits folder workers measure sa
         if {$point eq ""} {
             error "amblo: no point $key in the limits"
         }
-        set corner [::amblo::corners::corner $limits [dict get $point corner]]
-        set run [file normalize [file join $folder .run $cell [string map {" " _ - m . p} $name]]]
-        file delete -force $run
-        file mkdir $run
-        set channel [open [file join $run .spiceinit] w]
-        foreach model {psp103.osdi psp103_nqs.osdi r3_cmc.osdi} {
-            puts $channel "osdi [file join [::amblo::kit::root] libs.tech ngspice osdi $model]"
-        }
-        close $channel
-        set deck [file join $run $cell.sp]
-        set channel [open $deck w]
-        puts $channel [::amblo::size::header $corner [dict get $point vdd] [dict get $point temp]]
-        puts $channel [::amblo::size::subcircuit $cell [dict create $cell $sizes]]
-        puts $channel $body
-        close $channel
-        lappend runs [dict create name $name run $run deck $deck log [file join $run ngspice.log] \
-            vdd [dict get $point vdd] command [list sh -c "cd [list $run] && exec ngspice -b $cell.sp"]]
+        set label [string map {" " _ - m . p} $name]
+        set text "[::amblo::size::subcircuit $cell [dict create $cell $sizes]]\n$body"
+        lappend runs [::amblo::size::run_job $folder $cell $label $name $limits $point $text]
     }
     variable results [dict create]
     variable failures {}
@@ -368,19 +354,6 @@ proc ::amblo::logic::pfd {limits tables pump bench folder workers target devices
 }
 
 # Write a predictions file
-proc ::amblo::logic::predictions_file {cell predicted note about} {
-    set lines [list "# $note" \
-        "# Predictions of the $cell at each point, keyed by corner, vdd and temp, written by amblo size $cell." \
-        "# $about" "" "set predictions \[dict create\]"]
-    dict for {key figures} $predicted {
-        set fields {}
-        dict for {name value} $figures {
-            lappend fields $name [format %.6g $value]
-        }
-        lappend lines "dict set predictions {$key} {$fields}"
-    }
-    return "[join $lines \n]\n"
-}
 
 namespace eval ::amblo::logic {
     # Divider sizing

@@ -37,6 +37,26 @@ namespace eval ::amblo::predictions {
         return [dict get $predictions $key]
     }
 
+    # Return the text of a predictions file
+    # The header names the command in its first line and says in the others
+    # where the figures come from.
+    proc text {title command note about predicted} {
+        set lines [list "# $note" \
+            "# Predictions of the $title at each point, keyed by corner, vdd and temp, written by amblo size $command."]
+        foreach line $about {
+            lappend lines "# $line"
+        }
+        lappend lines "" "set predictions \[dict create\]"
+        dict for {key figures} $predicted {
+            set fields {}
+            dict for {name value} $figures {
+                lappend fields $name [format %.6g $value]
+            }
+            lappend lines "dict set predictions {$key} {$fields}"
+        }
+        return "[join $lines \n]\n"
+    }
+
     # Return one figure of one point
     proc figure {loaded corner vdd temp name} {
         set prediction [get $loaded $corner $vdd $temp]

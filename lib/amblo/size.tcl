@@ -313,6 +313,28 @@ namespace eval ::amblo::size {
 }
 
 namespace eval ::amblo::size {
+    # Write one run folder and return its job for run_all
+    # The folder holds a start-up file that loads the kit's compiled models
+    # and the deck, which is the point's header followed by the text.
+    proc run_job {folder cell label name limits point text} {
+        set corner [::amblo::corners::corner $limits [dict get $point corner]]
+        set run [file normalize [file join $folder .run $cell $label]]
+        file delete -force $run
+        file mkdir $run
+        set channel [open [file join $run .spiceinit] w]
+        foreach model {psp103.osdi psp103_nqs.osdi r3_cmc.osdi} {
+            puts $channel "osdi [file join [::amblo::kit::root] libs.tech ngspice osdi $model]"
+        }
+        close $channel
+        set deck [file join $run $cell.sp]
+        set channel [open $deck w]
+        puts $channel [header $corner [dict get $point vdd] [dict get $point temp]]
+        puts $channel $text
+        close $channel
+        return [dict create name $name run $run deck $deck log [file join $run ngspice.log] \
+            vdd [dict get $point vdd] command [list sh -c "cd [list $run] && exec ngspice -b $cell.sp"]]
+    }
+
     # Predict the VCO at every distinct point with the vco bench
     # Each point runs the bench on the sized subcircuit, with an estimate of
     # the wiring on each internal net, in a run folder of its own.
@@ -330,26 +352,8 @@ namespace eval ::amblo::size {
                 continue
             }
             lappend keys $key
-            set corner [::amblo::corners::corner $limits [dict get $point corner]]
-            set name [string map {" " _ - m} $key]
-            set run [file normalize [file join $folder .run vco $name]]
-            file delete -force $run
-            file mkdir $run
-
-            # Load the models from the run folder's start-up file
-            set channel [open [file join $run .spiceinit] w]
-            foreach model {psp103.osdi psp103_nqs.osdi r3_cmc.osdi} {
-                puts $channel "osdi [file join [::amblo::kit::root] libs.tech ngspice osdi $model]"
-            }
-            close $channel
-            set deck [file join $run vco.sp]
-            set channel [open $deck w]
-            puts $channel [header $corner [dict get $point vdd] [dict get $point temp]]
-            puts $channel $subcircuit
-            puts $channel $body
-            close $channel
-            lappend jobs [dict create name $key run $run deck $deck log [file join $run ngspice.log] \
-                vdd [dict get $point vdd] command [list sh -c "cd [list $run] && exec ngspice -b vco.sp"]]
+            set label [string map {" " _ - m} $key]
+            lappend jobs [run_job $folder vco $label $key $limits $point "$subcircuit\n$body"]
         }
         {*}$say "amblo size vco: predicting [llength $jobs] points with $workers workers"
         variable predicted [dict create]
@@ -408,19 +412,10 @@ namespace eval ::amblo::size {
         dict for {net value} $wiring {
             set total [expr {$total + $value}]
         }
-        set lines [list "# $note" \
-            "# Predictions of the VCO at each point, keyed by corner, vdd and temp, written by amblo size vco." \
-            "# They come from benches/vco.sp run on the sized subcircuit, with [format %.0f [expr {$total * 1e15}]] fF of estimated wiring" \
-            "# spread over its internal nets. Frequencies are in GHz, Kvco in GHz/V at 2.5 GHz, the current in mA." \
-            "" "set predictions \[dict create\]"]
-        dict for {key figures} $predicted {
-            set fields {}
-            dict for {name value} $figures {
-                lappend fields $name [format %.6g $value]
-            }
-            lappend lines "dict set predictions {$key} {$fields}"
-        }
-        return "[join $lines \n]\n"
+        set about [list \
+            "They come from benches/vco.sp run on the sized subcircuit, with [format %.0f [expr {$total * 1e15}]] fF of estimated wiring" \
+            "spread over its internal nets. Frequencies are in GHz, Kvco in GHz/V at 2.5 GHz, the current in mA."]
+        return [::amblo::predictions::text VCO vco $note $about $predicted]
     }
 
     # Spread a wiring total over a cell's internal nets
