@@ -95,4 +95,4 @@ Power, against the plan's 0.5 mA for the PFD, the pump, the precharge and the bi
 
 ## Known issues
 
-The dead-zone row misses by a factor of four on the extracted cell, from the unmirrored routing. Three layouts of the output stage were tried. With DN's drivers sized for its own smaller load, the schematic alone gave 45 ps at tt. With equal drivers and the balancing gates it gave 13 ps on the schematic and 28 ps extracted at tt. Giving each net of ref's half the track height of its partner, with two dummies where the balancing gates stand, gave 28.5 ps at tt and 55.6 ps at ss_hot, 1.08 V, -40 °C, extracted, in the working tree after commit 2ea1c3b, so that change was dropped. In copies of the tree of commit 272adba, `signoff sim` with balancing gates of 6, 10 and 14 µm in place of 20 µm moved the extracted width error by under 1 ps at tt, ss_hot, 1.08 V, -40 °C and ff_cold, 1.32 V, -40 °C, so the offset comes from the dynamic halves and the reset, whose nodes carry unequal wiring (bd 12.8 fF against bu's 10.8 fF), and not from the outputs' loads. The pfdcp offset misses by far more, from the pump. The complement skew of up to 19.8 ps meets its 25 ps limit but not the few ps that the sizing aimed for; the pass gate and the inverter part with supply and temperature.
+The dead-zone row misses by a factor of four on the extracted cell, from the unmirrored routing. Three layouts of the output stage were tried. With DN's drivers sized for its own smaller load, the schematic alone gave 45 ps at tt. With equal drivers and the balancing gates it gave 13 ps on the schematic and 28 ps extracted at tt. Giving each net of ref's half the track height of its partner, with two dummies where the balancing gates stand, gave 28.5 ps at tt and 55.6 ps at ss_hot, 1.08 V, -40 °C, extracted, in the working tree after commit 2ea1c3b, so that change was dropped. In copies of the tree of commit 272adba, `signoff sim` with balancing gates of 6, 10 and 14 µm in place of 20 µm moved the extracted width error by under 1 ps at tt, ss_hot, 1.08 V, -40 °C and ff_cold, 1.32 V, -40 °C, so the offset comes from the dynamic halves and the reset, whose nodes carry unequal wiring (bd 12.8 fF against bu's 10.8 fF), and not from the outputs' loads. The bench's load devices have their channels at 0 V, where the pump's switches have theirs near out. A probe run outside the repository, on the schematic at ss_hot, 1.08 V, -40 °C, in the working tree after commit f978ecb, tied the UP loads' sources to 0.8 V, with drains at 0 V and 0.6 V, and the DN loads' sources to 0.3 V, with drains at 0.6 V and vdd, as the pump's switches sit. The width error moved from 22.3 ps to 23.2 ps, so the loads' bias is not the cause either. The pfdcp offset misses by far more, from the pump. The complement skew of up to 19.8 ps meets its 25 ps limit but not the few ps that the sizing aimed for; the pass gate and the inverter part with supply and temperature.
