@@ -51,6 +51,16 @@ These figures come from `signoff sim signoff/bench.toml div` and `signoff sim si
 
 The runaway check fails at all three points: ratio_ok is 0, and fb runs at a fifth to a half of the rate it should, which drives vctrl further up. On the schematic the same divider follows the VCO's f_top at the two points that the sizing checks, so the loss comes from the layout's wiring. The first counter's nodes carry 10 to 30 fF each, and its clock about 30 fF, against 3 to 8 fF of device gates. At ss_hot, 1.08 V, 125 °C the divider follows 2.5 GHz but not 3.0 GHz, so at that point it barely holds the lock frequency itself.
 
+The same sweep at three more points, `signoff sim signoff/bench.toml div` in the working tree of commit f978ecb, gave these.
+
+| point | f_max | idd at 2.5 GHz |
+|---|---|---|
+| tt, 1.08 V, -40 °C | 3.5 GHz | 1.38 mA |
+| tt, 1.08 V, 125 °C | 3.5 GHz | 1.38 mA |
+| tt, 1.32 V, -40 °C | 5.0 GHz | 1.69 mA |
+
+The sweep costs about 20 minutes of wall time a point on a loaded machine, so the other points were checked at the lock frequency only. Probe runs outside the repository, in the working tree of commit 237aa40, fed the extracted divider from `signoff sim` with ideal differential pulses at 2.5 GHz and at 2.75 GHz, 10 % above it, through the check deck of `amblo size div`, at all 20 points. Every point divided by 25 at 2.5 GHz. At 2.75 GHz every point did too, except ss_hot, 1.08 V, 125 °C, which divided by 30.
+
 | check | result |
 |---|---|
 | drc, lvs, pex | clean |
