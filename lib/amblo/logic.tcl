@@ -353,8 +353,6 @@ proc ::amblo::logic::pfd {limits tables pump bench folder workers target devices
     return [dict create sizes $sizes design $design predicted $ordered]
 }
 
-# Write a predictions file
-
 namespace eval ::amblo::logic {
     # Divider sizing
     # The first stage must divide the VCO's output at vctrl = vdd, at each
