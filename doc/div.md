@@ -86,7 +86,7 @@ Probe runs outside the repository, in the working tree of commit 79a2d9a, looked
 
 The extracted VCO reaches 5.03 GHz at vctrl = vdd at this point, and the extracted first counter carries 10 to 30 fF a node. Even with an ideal clock, the flip-flops stop at 5 to 6 GHz, so neither the clock buffer nor the sizing is the limit. Each flip-flop must pass its data through two stacked stages in each half of the clock, while the two-stage ring of the VCO needs one stage delay for each quarter period. A divide-by-five in this logic therefore cannot follow the ring at vctrl = vdd. The one-hot ring lost its token because an output that must fall had only the clock's high half to do it.
 
-These runs leave two routes. The first counter can be built in current-mode logic, which costs a bias and part of the power plan. Or the VCO's top frequency can be clamped, but that alone does not close the slow point, where the divider fails at 3.0 GHz and the VCO reaches 3.15 GHz.
+A layout with every device wider than 4 µm folded into fingers, tried in the working tree of commit 237aa40, shrank the cell from 2,236 µm² to 1,835 µm² but not its wiring. The tiers grew longer as they grew lower, the first counter's clock carried 46 fF of extracted wiring against 41 fF, and the same probe deck on the extracted cell found the same steps as before: at ss_hot, 1.08 V, 125 °C it failed at 2.75 GHz, at tt, 1.2 V, 27 °C it passed 4.0 GHz and failed at 4.5 GHz, and at ff_cold, 1.32 V, -40 °C it passed 6.5 GHz and failed at 7.0 GHz. The folding was dropped. These runs leave two routes. The first counter can be built in current-mode logic, which costs a bias and part of the power plan. Or the VCO's top frequency can be clamped, but that alone does not close the slow point, where the divider fails at 3.0 GHz and the VCO reaches 3.15 GHz.
 
 ## Known issues
 
