@@ -105,7 +105,7 @@ Findings of the review of the revised plan
      - With en low the symmetric ring starts at a time set by rounding error, while UP drives vctrl toward the rail.
      - high
      - Pull one node of a stage low while en is low, start the vco bench from the DC point, and make the divider follow the VCO at vctrl = vdd.
-     - The VCO holds bp low and bn high while en is low, and a preset keeps the mirror's gate near its level. benches/vco.sp starts from the DC point with en rising and no initial condition, and the own row vco_start holds the start under 2 ns. In the signoff run of .ci/run on a clean clone of commit 5f5bad6 it was 1.510 ns at worst (ss_hot, 1.08 V, -40 C). tests/vcobench.test covers a late start and a ring that never starts. For the divider at vctrl = vdd, amblo size div sizes the first counter for the VCO's f_top on the schematic, and benches/div_vco.sp joins the extracted VCO at vctrl = vdd to the extracted divider and counts out_p's edges in each fb period; tests/divbench.test covers a period that drops a cycle, one with an extra cycle and too few periods. With signoff sim at tt, ss_hot 1.08 V 125 C and ff_cold 1.32 V -40 C, in the working tree of commit 6d49a4d, the extracted divider divided by 60, 95 and 40 there, so the runaway row is not met and not written; doc/div.md gives the figures and amblo:cell:div on the pending list says so.
+     - The VCO holds bp low and bn high while en is low, and a preset keeps the mirror's gate near its level. benches/vco.sp starts from the DC point with en rising and no initial condition, and the own row vco_start holds the start under 2 ns. In the signoff run of .ci/run on a clean clone of commit 5f5bad6 it was 1.510 ns at worst (ss_hot, 1.08 V, -40 C). tests/vcobench.test covers a late start and a ring that never starts. For the divider at vctrl = vdd, amblo size div sizes the first counter for the VCO's f_top on the schematic, and benches/div_vco.sp joins the extracted VCO at vctrl = vdd to the extracted divider and counts out_p's edges in each fb period; tests/divbench.test covers a period that drops a cycle, one with an extra cycle and too few periods. With signoff sim at tt, ss_hot 1.08 V 125 C and ff_cold 1.32 V -40 C, in the working tree of commit 6d49a4d, the extracted divider divided by 60, 95 and 40 there, so the runaway row is not met and not written; doc/div.md gives the figures and amblo:cell:div on the pending list says so. Probe runs outside the repository after commit f978ecb found that the first counter in this logic stops at 5 to 6 GHz at tt, 1.2 V, 27 C even on its schematic with an ideal clock, against the VCO's 5.03 GHz, so the runaway needs a current-mode first counter; doc/div.md lists the runs.
    * - 13
      - The lock bench cannot stop at 3.5 us within the CI budget
      - A 3.5 us run at 20 ps costs 13 to 16 CPU minutes, and five runs pass 60 minutes with the rest.
@@ -148,7 +148,7 @@ Cases of the second review
      - Fixed. A fixed UP source of about 10 uA (mp_up_fix and its replica twin) stands beside the trimmed one and the amplifier cannot remove it. The rows cp_restart and cp_restart_mc hold the least UP current from 0 V to 0.3 V at 4 uA or more, at every corner and over 40 Monte Carlo samples, which give the amplifier offsets of both signs.
    * - 2
      - A divider that divides by 30 would still pass the lock bench, since lock is judged only by fb against ref.
-     - The divider is built, and benches/div.sp and benches/div_vco.sp count the input's edges in each fb period edge by edge over at least eight periods. With signoff sim in the working tree of commit 6d49a4d, the extracted divider divides by 25 up to 4.0 GHz at tt, 2.5 GHz at ss_hot, 1.08 V, 125 C and 6.5 GHz at ff_cold, 1.32 V, -40 C, and by 40 to 95 above. The lock bench is not built yet.
+     - The divider is built, and benches/div.sp and benches/div_vco.sp count the input's edges in each fb period edge by edge over at least eight periods. With signoff sim in the working tree of commit 6d49a4d, the extracted divider divides by 25 up to 4.0 GHz at tt, 2.5 GHz at ss_hot, 1.08 V, 125 C and 6.5 GHz at ff_cold, 1.32 V, -40 C, and by 40 to 95 above. In probe runs outside the repository, in the working tree of commit 237aa40, it divided by 25 at 2.5 GHz at all 20 end points, and at 2.75 GHz at all but ss_hot, 1.08 V, 125 C. The lock bench is not built yet.
      - Open. tests/divbench.test holds the count: a period of 24 or 26 and seven periods each give ratio_ok = 0. The lock bench must count out_p edges between fb edges over the 20 locked cycles and print no lock time unless every count is 25; the reason of the lock_time row on the pending list says so.
    * - 3
      - The VCO skew row sees only layout imbalance, because it is run at corners without mismatch.
