@@ -120,7 +120,7 @@ The `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit 5
 
 At the fast point, 2.5 GHz sits at 0.39 V, and at the slow one at 0.78 V.
 
-The figures above come from the 20 ns bench. With the 12 ns bench, `signoff run signoff/pll.toml --only spec,faults,rebuilt` on six cores, in the working tree after commit 79a2d9a, gave the same worst f_high and start_ns, and these.
+The figures above come from the 20 ns bench. With the 12 ns bench, `signoff run signoff/pll.toml --only spec,faults,rebuilt` on six cores, in the working tree after commit 79a2d9a, gave the same worst f_high and start_ns, and these. The CI of commit af25a66 gave the same figures.
 
 | row | worst, 12 ns bench | where |
 |---|---|---|
