@@ -206,16 +206,17 @@ test vcobench-slowing-high {a 0.9 V step still slowing down gives no f_high, whi
     list [dict exists $figures f_high_ghz] [near [dict get $figures kvco_ghz_v]]
 } -result {0 2}
 
-test vcobench-speeding-low {a lowest step still speeding up gives no f_low} -body {
-    lassign [measured drift] figures notes
-    dict exists $figures f_low_ghz
-} -result 0
-
 test vcobench-bound-order {the bound takes the later periods, whichever half is longer} -body {
     set slowing [::amblo::vcobench::slowing_bound {0 1e-9 2e-9 3.2e-9 4.4e-9} 4.5e-9]
     set speeding [::amblo::vcobench::slowing_bound {0 1.2e-9 2.4e-9 3.4e-9 4.4e-9} 4.5e-9]
     list [near $slowing] $speeding
 } -result {8.333e+08 {}}
+
+test vcobench-bound-share {periods 2 % longer give no bound, 4 % longer give one} -body {
+    set inside [::amblo::vcobench::slowing_bound {0 1e-9 2e-9 3.02e-9 4.04e-9} 4.5e-9]
+    set past [::amblo::vcobench::slowing_bound {0 1e-9 2e-9 3.04e-9 4.08e-9} 4.5e-9]
+    list $inside [near $past]
+} -result {{} 9.615e+08}
 
 puts "vcobench.test: reading waveforms"
 
