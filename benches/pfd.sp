@@ -26,8 +26,8 @@ x1 vdd 0 ref fb en up upb dn dnb pfd
 
 * Charge pump switch gates
 * Each output carries the gate of the pump device that it drives.
-xlup  0 up  0 vdd sg13_lv_pmos w=24u l=0.13u ng=6
-xlupb 0 upb 0 vdd sg13_lv_pmos w=24u l=0.13u ng=6
+xlup  0 up  0 vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xlupb 0 upb 0 vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xldn  0 dn  0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 xldnb 0 dnb 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 

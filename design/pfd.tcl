@@ -6,20 +6,20 @@ dict set pfd slowest {ss_hot 1.08 125}
 dict set pfd fastest {ff_cold 1.32 -40}
 dict set pfd pulse_target_ps {250}
 dict set pfd delay_length {0.35}
-dict set pfd driver {14 7}
-dict set pfd balance {20}
+dict set pfd driver {5 2.5}
+dict set pfd balance {4}
 
 set sizes [dict create]
 dict set sizes pfd mn_d_a {w 2 l 0.13 ng 1}
 dict set sizes pfd mn_d_buf {w 1 l 0.13 ng 1}
 dict set sizes pfd mn_d_clk {w 2 l 0.13 ng 1}
-dict set sizes pfd mn_d_comp {w 7 l 0.13 ng 1}
-dict set sizes pfd mn_d_inv1 {w 2.5 l 0.13 ng 1}
-dict set sizes pfd mn_d_keepc {w 1.5 l 0.13 ng 1}
-dict set sizes pfd mn_d_keept {w 1.5 l 0.13 ng 1}
-dict set sizes pfd mn_d_pass {w 2.75 l 0.13 ng 1}
+dict set sizes pfd mn_d_comp {w 2.5 l 0.13 ng 1}
+dict set sizes pfd mn_d_inv1 {w 1 l 0.13 ng 1}
+dict set sizes pfd mn_d_keepc {w 1 l 0.13 ng 1}
+dict set sizes pfd mn_d_keept {w 1 l 0.13 ng 1}
+dict set sizes pfd mn_d_pass {w 0.5 l 0.13 ng 1}
 dict set sizes pfd mn_d_rst {w 1 l 0.13 ng 1}
-dict set sizes pfd mn_d_true {w 7 l 0.13 ng 1}
+dict set sizes pfd mn_d_true {w 2.5 l 0.13 ng 1}
 dict set sizes pfd mn_delay1 {w 1 l 0.35 ng 1}
 dict set sizes pfd mn_delay2 {w 1 l 0.35 ng 1}
 dict set sizes pfd mn_en {w 1 l 0.13 ng 1}
@@ -31,25 +31,25 @@ dict set sizes pfd mn_rst {w 2 l 0.13 ng 1}
 dict set sizes pfd mn_u_a {w 2 l 0.13 ng 1}
 dict set sizes pfd mn_u_buf {w 1 l 0.13 ng 1}
 dict set sizes pfd mn_u_clk {w 2 l 0.13 ng 1}
-dict set sizes pfd mn_u_comp {w 7 l 0.13 ng 1}
-dict set sizes pfd mn_u_inv1 {w 2.5 l 0.13 ng 1}
-dict set sizes pfd mn_u_keepc {w 1.5 l 0.13 ng 1}
-dict set sizes pfd mn_u_keept {w 1.5 l 0.13 ng 1}
-dict set sizes pfd mn_u_pass {w 2.75 l 0.13 ng 1}
+dict set sizes pfd mn_u_comp {w 2.5 l 0.13 ng 1}
+dict set sizes pfd mn_u_inv1 {w 1 l 0.13 ng 1}
+dict set sizes pfd mn_u_keepc {w 1 l 0.13 ng 1}
+dict set sizes pfd mn_u_keept {w 1 l 0.13 ng 1}
+dict set sizes pfd mn_u_pass {w 0.5 l 0.13 ng 1}
 dict set sizes pfd mn_u_rst {w 1 l 0.13 ng 1}
-dict set sizes pfd mn_u_true {w 7 l 0.13 ng 1}
+dict set sizes pfd mn_u_true {w 2.5 l 0.13 ng 1}
 dict set sizes pfd mp_d_b {w 2 l 0.13 ng 1}
 dict set sizes pfd mp_d_buf {w 2 l 0.13 ng 1}
 dict set sizes pfd mp_d_clk {w 2 l 0.13 ng 1}
-dict set sizes pfd mp_d_comp {w 14 l 0.13 ng 1}
-dict set sizes pfd mp_d_inv1 {w 5 l 0.13 ng 1}
-dict set sizes pfd mp_d_keepc {w 2.75 l 0.13 ng 1}
-dict set sizes pfd mp_d_keept {w 2.75 l 0.13 ng 1}
-dict set sizes pfd mp_d_loadc {w 20 l 0.13 ng 1}
-dict set sizes pfd mp_d_loadt {w 20 l 0.13 ng 1}
-dict set sizes pfd mp_d_pass {w 5.5 l 0.13 ng 1}
+dict set sizes pfd mp_d_comp {w 5 l 0.13 ng 1}
+dict set sizes pfd mp_d_inv1 {w 2 l 0.13 ng 1}
+dict set sizes pfd mp_d_keepc {w 1 l 0.13 ng 1}
+dict set sizes pfd mp_d_keept {w 1 l 0.13 ng 1}
+dict set sizes pfd mp_d_loadc {w 4 l 0.13 ng 1}
+dict set sizes pfd mp_d_loadt {w 4 l 0.13 ng 1}
+dict set sizes pfd mp_d_pass {w 1 l 0.13 ng 1}
 dict set sizes pfd mp_d_rst {w 2 l 0.13 ng 1}
-dict set sizes pfd mp_d_true {w 14 l 0.13 ng 1}
+dict set sizes pfd mp_d_true {w 5 l 0.13 ng 1}
 dict set sizes pfd mp_delay1 {w 2 l 0.35 ng 1}
 dict set sizes pfd mp_delay2 {w 2 l 0.35 ng 1}
 dict set sizes pfd mp_en {w 2 l 0.13 ng 1}
@@ -61,10 +61,10 @@ dict set sizes pfd mp_rst {w 4 l 0.13 ng 1}
 dict set sizes pfd mp_u_b {w 2 l 0.13 ng 1}
 dict set sizes pfd mp_u_buf {w 2 l 0.13 ng 1}
 dict set sizes pfd mp_u_clk {w 2 l 0.13 ng 1}
-dict set sizes pfd mp_u_comp {w 14 l 0.13 ng 1}
-dict set sizes pfd mp_u_inv1 {w 5 l 0.13 ng 1}
-dict set sizes pfd mp_u_keepc {w 2.75 l 0.13 ng 1}
-dict set sizes pfd mp_u_keept {w 2.75 l 0.13 ng 1}
-dict set sizes pfd mp_u_pass {w 5.5 l 0.13 ng 1}
+dict set sizes pfd mp_u_comp {w 5 l 0.13 ng 1}
+dict set sizes pfd mp_u_inv1 {w 2 l 0.13 ng 1}
+dict set sizes pfd mp_u_keepc {w 1 l 0.13 ng 1}
+dict set sizes pfd mp_u_keept {w 1 l 0.13 ng 1}
+dict set sizes pfd mp_u_pass {w 1 l 0.13 ng 1}
 dict set sizes pfd mp_u_rst {w 2 l 0.13 ng 1}
-dict set sizes pfd mp_u_true {w 14 l 0.13 ng 1}
+dict set sizes pfd mp_u_true {w 5 l 0.13 ng 1}

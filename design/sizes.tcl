@@ -22,8 +22,8 @@ dict set sizes cp mn_dn_dump     {w 2 l 0.13 ng 2}
 dict set sizes cp mp_up_fix      {w 4 l 4 ng 2}
 dict set sizes cp mp_up_trim     {w 4 l 4 ng 16}
 dict set sizes cp mp_up_cas      {w 4 l 0.5 ng 12}
-dict set sizes cp mp_up_sw       {w 4 l 0.13 ng 6}
-dict set sizes cp mp_up_dump     {w 4 l 0.13 ng 6}
+dict set sizes cp mp_up_sw       {w 4 l 0.13 ng 2}
+dict set sizes cp mp_up_dump     {w 4 l 0.13 ng 2}
 
 # Replica branch
 dict set sizes cp mn_dn_src_rep  {w 3 l 9 ng 8}
@@ -32,7 +32,7 @@ dict set sizes cp mn_dn_sw_rep   {w 2 l 0.13 ng 2}
 dict set sizes cp mp_up_fix_rep  {w 4 l 4 ng 2}
 dict set sizes cp mp_up_trim_rep {w 4 l 4 ng 16}
 dict set sizes cp mp_up_cas_rep  {w 4 l 0.5 ng 12}
-dict set sizes cp mp_up_sw_rep   {w 4 l 0.13 ng 6}
+dict set sizes cp mp_up_sw_rep   {w 4 l 0.13 ng 2}
 
 # Replica amplifier
 dict set sizes cp mn_amp_tail    {w 3 l 9 ng 1}
@@ -53,3 +53,29 @@ dict set sizes cp mn_amp_mirr    {w 2 l 8 ng 2}
 # Replica loop compensation, a Miller branch from vtrim to rep
 dict set sizes cp r_zero         {w 0.5 l 20 b 0}
 dict set sizes cp c_zero         {w 50 l 50}
+
+# Dump buffer
+# The first stage repeats the replica amplifier; its mirror is short and narrow
+# so that its pole stays above the buffer's crossover.
+dict set sizes cp mn_buf_tail    {w 3 l 9 ng 1}
+dict set sizes cp mn_buf_inl     {w 8 l 2 ng 2}
+dict set sizes cp mn_buf_inr     {w 8 l 2 ng 2}
+dict set sizes cp mp_buf_tail    {w 4 l 4 ng 1}
+dict set sizes cp mp_buf_inl     {w 8 l 2 ng 4}
+dict set sizes cp mp_buf_inr     {w 8 l 2 ng 4}
+dict set sizes cp mp_buf_srcl    {w 4 l 4 ng 2}
+dict set sizes cp mp_buf_srcr    {w 4 l 4 ng 2}
+dict set sizes cp mp_buf_casl    {w 8 l 0.5 ng 2}
+dict set sizes cp mp_buf_casr    {w 8 l 0.5 ng 2}
+dict set sizes cp mn_buf_casl    {w 4 l 0.5 ng 2}
+dict set sizes cp mn_buf_casr    {w 4 l 0.5 ng 2}
+dict set sizes cp mn_buf_mirl    {w 1 l 2 ng 1}
+dict set sizes cp mn_buf_mirr    {w 1 l 2 ng 1}
+dict set sizes cp mp_buf_out     {w 5 l 0.35 ng 4}
+dict set sizes cp mn_buf_sink    {w 6 l 9 ng 6}
+
+# Dump buffer compensation, a Miller branch from gbuf to dump, and the dump
+# node's own capacitor
+dict set sizes cp r_buf_comp     {w 0.5 l 12 b 0}
+dict set sizes cp c_buf_comp     {w 20 l 20}
+dict set sizes cp c_dump         {w 20 l 20}

@@ -63,7 +63,7 @@ C {lab_pin.sym} 340 160 0 0 {name=l38 lab=dn}
 C {lab_pin.sym} 380 190 0 1 {name=l39 lab=cdm}
 C {lab_pin.sym} 380 160 0 1 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 320 0 0 {name=mn_dn_dump l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 290 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 380 290 0 1 {name=l41 lab=dump}
 C {lab_pin.sym} 340 320 0 0 {name=l42 lab=dnb}
 C {lab_pin.sym} 380 350 0 1 {name=l43 lab=cdm}
 C {lab_pin.sym} 380 320 0 1 {name=l44 lab=vss}
@@ -82,13 +82,13 @@ C {lab_pin.sym} 380 830 0 1 {name=l53 lab=cum}
 C {lab_pin.sym} 340 800 0 0 {name=l54 lab=vcp}
 C {lab_pin.sym} 380 770 0 1 {name=l55 lab=sum}
 C {lab_pin.sym} 380 800 0 1 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 960 0 0 {name=mp_up_sw l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 960 0 0 {name=mp_up_sw l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 990 0 1 {name=l57 lab=out}
 C {lab_pin.sym} 340 960 0 0 {name=l58 lab=upb}
 C {lab_pin.sym} 380 930 0 1 {name=l59 lab=cum}
 C {lab_pin.sym} 380 960 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1120 0 0 {name=mp_up_dump l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 1150 0 1 {name=l61 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1120 0 0 {name=mp_up_dump l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 1150 0 1 {name=l61 lab=dump}
 C {lab_pin.sym} 340 1120 0 0 {name=l62 lab=up}
 C {lab_pin.sym} 380 1090 0 1 {name=l63 lab=cum}
 C {lab_pin.sym} 380 1120 0 1 {name=l64 lab=vdd}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 740 830 0 1 {name=l85 lab=cur}
 C {lab_pin.sym} 700 800 0 0 {name=l86 lab=vcp}
 C {lab_pin.sym} 740 770 0 1 {name=l87 lab=sur}
 C {lab_pin.sym} 740 800 0 1 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 960 0 0 {name=mp_up_sw_rep l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 960 0 0 {name=mp_up_sw_rep l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 990 0 1 {name=l89 lab=rep}
 C {lab_pin.sym} 700 960 0 0 {name=l90 lab=vss}
 C {lab_pin.sym} 740 930 0 1 {name=l91 lab=cur}
@@ -203,3 +203,92 @@ C {lab_pin.sym} 1440 830 0 1 {name=l150 lab=rzm}
 C {sg13g2_pr/cap_cmim.sym} 1440 960 0 0 {name=c_zero model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 930 0 1 {name=l151 lab=rzm}
 C {lab_pin.sym} 1440 990 0 1 {name=l152 lab=vtrim}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1120 0 0 {name=mn_buf_tail l=9u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 1090 0 1 {name=l153 lab=btn}
+C {lab_pin.sym} 1420 1120 0 0 {name=l154 lab=ibias}
+C {lab_pin.sym} 1460 1150 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 1460 1120 0 1 {name=l156 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=mn_buf_inl l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=l157 lab=bfl}
+C {lab_pin.sym} 1780 0 0 0 {name=l158 lab=dump}
+C {lab_pin.sym} 1820 30 0 1 {name=l159 lab=btn}
+C {lab_pin.sym} 1820 0 0 1 {name=l160 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 160 0 0 {name=mn_buf_inr l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 130 0 1 {name=l161 lab=bfr}
+C {lab_pin.sym} 1780 160 0 0 {name=l162 lab=out}
+C {lab_pin.sym} 1820 190 0 1 {name=l163 lab=btn}
+C {lab_pin.sym} 1820 160 0 1 {name=l164 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 320 0 0 {name=mp_buf_tail l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 350 0 1 {name=l165 lab=btp}
+C {lab_pin.sym} 1780 320 0 0 {name=l166 lab=vbp}
+C {lab_pin.sym} 1820 290 0 1 {name=l167 lab=vdd}
+C {lab_pin.sym} 1820 320 0 1 {name=l168 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 480 0 0 {name=mp_buf_inl l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 510 0 1 {name=l169 lab=bgl}
+C {lab_pin.sym} 1780 480 0 0 {name=l170 lab=dump}
+C {lab_pin.sym} 1820 450 0 1 {name=l171 lab=btp}
+C {lab_pin.sym} 1820 480 0 1 {name=l172 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 640 0 0 {name=mp_buf_inr l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 670 0 1 {name=l173 lab=bgr}
+C {lab_pin.sym} 1780 640 0 0 {name=l174 lab=out}
+C {lab_pin.sym} 1820 610 0 1 {name=l175 lab=btp}
+C {lab_pin.sym} 1820 640 0 1 {name=l176 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 800 0 0 {name=mp_buf_srcl l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 830 0 1 {name=l177 lab=bfl}
+C {lab_pin.sym} 1780 800 0 0 {name=l178 lab=vbp}
+C {lab_pin.sym} 1820 770 0 1 {name=l179 lab=vdd}
+C {lab_pin.sym} 1820 800 0 1 {name=l180 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 960 0 0 {name=mp_buf_srcr l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 990 0 1 {name=l181 lab=bfr}
+C {lab_pin.sym} 1780 960 0 0 {name=l182 lab=vbp}
+C {lab_pin.sym} 1820 930 0 1 {name=l183 lab=vdd}
+C {lab_pin.sym} 1820 960 0 1 {name=l184 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1120 0 0 {name=mp_buf_casl l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1150 0 1 {name=l185 lab=bcl}
+C {lab_pin.sym} 1780 1120 0 0 {name=l186 lab=vcp}
+C {lab_pin.sym} 1820 1090 0 1 {name=l187 lab=bfl}
+C {lab_pin.sym} 1820 1120 0 1 {name=l188 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=mp_buf_casr l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 30 0 1 {name=l189 lab=gbuf}
+C {lab_pin.sym} 2140 0 0 0 {name=l190 lab=vcp}
+C {lab_pin.sym} 2180 -30 0 1 {name=l191 lab=bfr}
+C {lab_pin.sym} 2180 0 0 1 {name=l192 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 160 0 0 {name=mn_buf_casl l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 130 0 1 {name=l193 lab=bcl}
+C {lab_pin.sym} 2140 160 0 0 {name=l194 lab=vcn}
+C {lab_pin.sym} 2180 190 0 1 {name=l195 lab=bgl}
+C {lab_pin.sym} 2180 160 0 1 {name=l196 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 320 0 0 {name=mn_buf_casr l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 290 0 1 {name=l197 lab=gbuf}
+C {lab_pin.sym} 2140 320 0 0 {name=l198 lab=vcn}
+C {lab_pin.sym} 2180 350 0 1 {name=l199 lab=bgr}
+C {lab_pin.sym} 2180 320 0 1 {name=l200 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 480 0 0 {name=mn_buf_mirl l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 450 0 1 {name=l201 lab=bgl}
+C {lab_pin.sym} 2140 480 0 0 {name=l202 lab=bcl}
+C {lab_pin.sym} 2180 510 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} 2180 480 0 1 {name=l204 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 640 0 0 {name=mn_buf_mirr l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 610 0 1 {name=l205 lab=bgr}
+C {lab_pin.sym} 2140 640 0 0 {name=l206 lab=bcl}
+C {lab_pin.sym} 2180 670 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 2180 640 0 1 {name=l208 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 800 0 0 {name=mp_buf_out l=0.35u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 830 0 1 {name=l209 lab=dump}
+C {lab_pin.sym} 2140 800 0 0 {name=l210 lab=gbuf}
+C {lab_pin.sym} 2180 770 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 2180 800 0 1 {name=l212 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 960 0 0 {name=mn_buf_sink l=9u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 930 0 1 {name=l213 lab=dump}
+C {lab_pin.sym} 2140 960 0 0 {name=l214 lab=ibias}
+C {lab_pin.sym} 2180 990 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 2180 960 0 1 {name=l216 lab=vss}
+C {sg13g2_pr/rppd.sym} 2160 1120 0 0 {name=r_buf_comp w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2160 1090 0 1 {name=l217 lab=dump}
+C {lab_pin.sym} 2160 1150 0 1 {name=l218 lab=bcz}
+C {sg13g2_pr/cap_cmim.sym} 2520 0 0 0 {name=c_buf_comp model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 2520 -30 0 1 {name=l219 lab=bcz}
+C {lab_pin.sym} 2520 30 0 1 {name=l220 lab=gbuf}
+C {sg13g2_pr/cap_cmim.sym} 2520 160 0 0 {name=c_dump model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 2520 130 0 1 {name=l221 lab=dump}
+C {lab_pin.sym} 2520 190 0 1 {name=l222 lab=vss}

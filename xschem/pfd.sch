@@ -163,62 +163,62 @@ C {lab_pin.sym} 1100 770 0 1 {name=l117 lab=u0}
 C {lab_pin.sym} 1060 800 0 0 {name=l118 lab=bu}
 C {lab_pin.sym} 1100 830 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 1100 800 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 960 0 0 {name=mp_u_inv1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 960 0 0 {name=mp_u_inv1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 990 0 1 {name=l121 lab=u1}
 C {lab_pin.sym} 1060 960 0 0 {name=l122 lab=u0}
 C {lab_pin.sym} 1100 930 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 1100 960 0 1 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1120 0 0 {name=mn_u_inv1 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1120 0 0 {name=mn_u_inv1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 1090 0 1 {name=l125 lab=u1}
 C {lab_pin.sym} 1060 1120 0 0 {name=l126 lab=u0}
 C {lab_pin.sym} 1100 1150 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1100 1120 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=mp_u_true l=0.13u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=mp_u_true l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 30 0 1 {name=l129 lab=up}
 C {lab_pin.sym} 1420 0 0 0 {name=l130 lab=u1}
 C {lab_pin.sym} 1460 -30 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 1460 0 0 1 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 160 0 0 {name=mn_u_true l=0.13u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 160 0 0 {name=mn_u_true l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 130 0 1 {name=l133 lab=up}
 C {lab_pin.sym} 1420 160 0 0 {name=l134 lab=u1}
 C {lab_pin.sym} 1460 190 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 1460 160 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 320 0 0 {name=mp_u_pass l=0.13u w=5.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 320 0 0 {name=mp_u_pass l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 350 0 1 {name=l137 lab=u2}
 C {lab_pin.sym} 1420 320 0 0 {name=l138 lab=vss}
 C {lab_pin.sym} 1460 290 0 1 {name=l139 lab=u0}
 C {lab_pin.sym} 1460 320 0 1 {name=l140 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 480 0 0 {name=mn_u_pass l=0.13u w=2.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 480 0 0 {name=mn_u_pass l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 450 0 1 {name=l141 lab=u2}
 C {lab_pin.sym} 1420 480 0 0 {name=l142 lab=vdd}
 C {lab_pin.sym} 1460 510 0 1 {name=l143 lab=u0}
 C {lab_pin.sym} 1460 480 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 640 0 0 {name=mp_u_comp l=0.13u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 640 0 0 {name=mp_u_comp l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 670 0 1 {name=l145 lab=upb}
 C {lab_pin.sym} 1420 640 0 0 {name=l146 lab=u2}
 C {lab_pin.sym} 1460 610 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 1460 640 0 1 {name=l148 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 800 0 0 {name=mn_u_comp l=0.13u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 800 0 0 {name=mn_u_comp l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 770 0 1 {name=l149 lab=upb}
 C {lab_pin.sym} 1420 800 0 0 {name=l150 lab=u2}
 C {lab_pin.sym} 1460 830 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 1460 800 0 1 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 960 0 0 {name=mp_u_keept l=0.13u w=2.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 960 0 0 {name=mp_u_keept l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 990 0 1 {name=l153 lab=up}
 C {lab_pin.sym} 1420 960 0 0 {name=l154 lab=upb}
 C {lab_pin.sym} 1460 930 0 1 {name=l155 lab=vdd}
 C {lab_pin.sym} 1460 960 0 1 {name=l156 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1120 0 0 {name=mn_u_keept l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1120 0 0 {name=mn_u_keept l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 1090 0 1 {name=l157 lab=up}
 C {lab_pin.sym} 1420 1120 0 0 {name=l158 lab=upb}
 C {lab_pin.sym} 1460 1150 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 1460 1120 0 1 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=mp_u_keepc l=0.13u w=2.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=mp_u_keepc l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 1 {name=l161 lab=upb}
 C {lab_pin.sym} 1780 0 0 0 {name=l162 lab=up}
 C {lab_pin.sym} 1820 -30 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 1820 0 0 1 {name=l164 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 160 0 0 {name=mn_u_keepc l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 160 0 0 {name=mn_u_keepc l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 130 0 1 {name=l165 lab=upb}
 C {lab_pin.sym} 1780 160 0 0 {name=l166 lab=up}
 C {lab_pin.sym} 1820 190 0 1 {name=l167 lab=vss}
@@ -233,72 +233,72 @@ C {lab_pin.sym} 1820 450 0 1 {name=l173 lab=d0}
 C {lab_pin.sym} 1780 480 0 0 {name=l174 lab=bd}
 C {lab_pin.sym} 1820 510 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 1820 480 0 1 {name=l176 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 640 0 0 {name=mp_d_inv1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 640 0 0 {name=mp_d_inv1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 670 0 1 {name=l177 lab=d1}
 C {lab_pin.sym} 1780 640 0 0 {name=l178 lab=d0}
 C {lab_pin.sym} 1820 610 0 1 {name=l179 lab=vdd}
 C {lab_pin.sym} 1820 640 0 1 {name=l180 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=mn_d_inv1 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=mn_d_inv1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 770 0 1 {name=l181 lab=d1}
 C {lab_pin.sym} 1780 800 0 0 {name=l182 lab=d0}
 C {lab_pin.sym} 1820 830 0 1 {name=l183 lab=vss}
 C {lab_pin.sym} 1820 800 0 1 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 960 0 0 {name=mp_d_true l=0.13u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 960 0 0 {name=mp_d_true l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 990 0 1 {name=l185 lab=dn}
 C {lab_pin.sym} 1780 960 0 0 {name=l186 lab=d1}
 C {lab_pin.sym} 1820 930 0 1 {name=l187 lab=vdd}
 C {lab_pin.sym} 1820 960 0 1 {name=l188 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1120 0 0 {name=mn_d_true l=0.13u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1120 0 0 {name=mn_d_true l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1090 0 1 {name=l189 lab=dn}
 C {lab_pin.sym} 1780 1120 0 0 {name=l190 lab=d1}
 C {lab_pin.sym} 1820 1150 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 1820 1120 0 1 {name=l192 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=mp_d_pass l=0.13u w=5.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=mp_d_pass l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 30 0 1 {name=l193 lab=d2}
 C {lab_pin.sym} 2140 0 0 0 {name=l194 lab=vss}
 C {lab_pin.sym} 2180 -30 0 1 {name=l195 lab=d0}
 C {lab_pin.sym} 2180 0 0 1 {name=l196 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 160 0 0 {name=mn_d_pass l=0.13u w=2.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 160 0 0 {name=mn_d_pass l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 130 0 1 {name=l197 lab=d2}
 C {lab_pin.sym} 2140 160 0 0 {name=l198 lab=vdd}
 C {lab_pin.sym} 2180 190 0 1 {name=l199 lab=d0}
 C {lab_pin.sym} 2180 160 0 1 {name=l200 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 320 0 0 {name=mp_d_comp l=0.13u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 320 0 0 {name=mp_d_comp l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 350 0 1 {name=l201 lab=dnb}
 C {lab_pin.sym} 2140 320 0 0 {name=l202 lab=d2}
 C {lab_pin.sym} 2180 290 0 1 {name=l203 lab=vdd}
 C {lab_pin.sym} 2180 320 0 1 {name=l204 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 480 0 0 {name=mn_d_comp l=0.13u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 480 0 0 {name=mn_d_comp l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 450 0 1 {name=l205 lab=dnb}
 C {lab_pin.sym} 2140 480 0 0 {name=l206 lab=d2}
 C {lab_pin.sym} 2180 510 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 2180 480 0 1 {name=l208 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 640 0 0 {name=mp_d_keept l=0.13u w=2.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 640 0 0 {name=mp_d_keept l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 670 0 1 {name=l209 lab=dn}
 C {lab_pin.sym} 2140 640 0 0 {name=l210 lab=dnb}
 C {lab_pin.sym} 2180 610 0 1 {name=l211 lab=vdd}
 C {lab_pin.sym} 2180 640 0 1 {name=l212 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 800 0 0 {name=mn_d_keept l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 800 0 0 {name=mn_d_keept l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 770 0 1 {name=l213 lab=dn}
 C {lab_pin.sym} 2140 800 0 0 {name=l214 lab=dnb}
 C {lab_pin.sym} 2180 830 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 2180 800 0 1 {name=l216 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 960 0 0 {name=mp_d_keepc l=0.13u w=2.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 960 0 0 {name=mp_d_keepc l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 990 0 1 {name=l217 lab=dnb}
 C {lab_pin.sym} 2140 960 0 0 {name=l218 lab=dn}
 C {lab_pin.sym} 2180 930 0 1 {name=l219 lab=vdd}
 C {lab_pin.sym} 2180 960 0 1 {name=l220 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1120 0 0 {name=mn_d_keepc l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1120 0 0 {name=mn_d_keepc l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 1090 0 1 {name=l221 lab=dnb}
 C {lab_pin.sym} 2140 1120 0 0 {name=l222 lab=dn}
 C {lab_pin.sym} 2180 1150 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 2180 1120 0 1 {name=l224 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 0 0 0 {name=mp_d_loadt l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 0 0 0 {name=mp_d_loadt l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 30 0 1 {name=l225 lab=vdd}
 C {lab_pin.sym} 2500 0 0 0 {name=l226 lab=dn}
 C {lab_pin.sym} 2540 -30 0 1 {name=l227 lab=vdd}
 C {lab_pin.sym} 2540 0 0 1 {name=l228 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 160 0 0 {name=mp_d_loadc l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 160 0 0 {name=mp_d_loadc l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 190 0 1 {name=l229 lab=vdd}
 C {lab_pin.sym} 2500 160 0 0 {name=l230 lab=dnb}
 C {lab_pin.sym} 2540 130 0 1 {name=l231 lab=vdd}

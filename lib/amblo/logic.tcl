@@ -101,11 +101,14 @@ proc ::amblo::logic::third {width} {
 }
 
 # Return the pass gate's width for a driver's width
-# The pass gate at 110 % of the first inverter's width makes the pass gate
-# and one inverter about as slow as two inverters. In probe runs at 80 % the
-# pair crossed within 4 ps at 1.32 V but parted by up to 23 ps at 1.08 V.
+# The pass gate is half the first inverter's width, at least 0.5 um. The pump
+# steers each source between out and dump, so a complement that leads its
+# output opens one switch before the other closes. On the pfdcp bench with
+# the schematic PFD and pump, a pass gate at 110 % of the first inverter left
+# the complement 13 ps early at 1.08 V and an offset of 49 ps; at half width
+# the worst offset over seven points was 21 ps, and at a third it was 46 ps.
 proc ::amblo::logic::pass {width} {
-    return [format %g [expr {max(1.0, round([third $width] * 1.1 * 4.0) / 4.0)}]]
+    return [format %g [expr {max(0.5, round([third $width] * 0.5 * 4.0) / 4.0)}]]
 }
 
 # Return a keeper's width for a driver's width

@@ -6,6 +6,11 @@ namespace eval ::amblo::topology {
     # Each device is {name kind terminals}. MOS terminals are drain, gate, source
     # and bulk; a cap_cmim's are its top plate then its bottom plate; an rppd's are
     # its two ends then its body.
+    # Charge pump: cascoded UP and DN sources steered between out and dump,
+    # a replica whose amplifier trims the UP source, and a dump buffer. The
+    # buffer is a folded cascode with a complementary input pair and a
+    # class-A output, and it holds dump at out so that each source's drain
+    # rests at out's level while its pulse is off.
     dict set cells cp ports {vdd vss ibias up upb dn dnb out}
     dict set cells cp devices {
         {mn_bias        sg13_lv_nmos {ibias ibias vss vss}}
@@ -19,12 +24,12 @@ namespace eval ::amblo::topology {
         {mn_dn_src      sg13_lv_nmos {sdm ibias vss vss}}
         {mn_dn_cas      sg13_lv_nmos {cdm vcn sdm vss}}
         {mn_dn_sw       sg13_lv_nmos {out dn cdm vss}}
-        {mn_dn_dump     sg13_lv_nmos {vdd dnb cdm vss}}
+        {mn_dn_dump     sg13_lv_nmos {dump dnb cdm vss}}
         {mp_up_fix      sg13_lv_pmos {sum vbp vdd vdd}}
         {mp_up_trim     sg13_lv_pmos {sum vtrim vdd vdd}}
         {mp_up_cas      sg13_lv_pmos {cum vcp sum vdd}}
         {mp_up_sw       sg13_lv_pmos {out upb cum vdd}}
-        {mp_up_dump     sg13_lv_pmos {vss up cum vdd}}
+        {mp_up_dump     sg13_lv_pmos {dump up cum vdd}}
 
         {mn_dn_src_rep  sg13_lv_nmos {sdr ibias vss vss}}
         {mn_dn_cas_rep  sg13_lv_nmos {cdr vcn sdr vss}}
@@ -51,6 +56,26 @@ namespace eval ::amblo::topology {
 
         {r_zero         rppd         {rep rzm vss}}
         {c_zero         cap_cmim     {rzm vtrim}}
+
+        {mn_buf_tail    sg13_lv_nmos {btn ibias vss vss}}
+        {mn_buf_inl     sg13_lv_nmos {bfl dump btn vss}}
+        {mn_buf_inr     sg13_lv_nmos {bfr out btn vss}}
+        {mp_buf_tail    sg13_lv_pmos {btp vbp vdd vdd}}
+        {mp_buf_inl     sg13_lv_pmos {bgl dump btp vdd}}
+        {mp_buf_inr     sg13_lv_pmos {bgr out btp vdd}}
+        {mp_buf_srcl    sg13_lv_pmos {bfl vbp vdd vdd}}
+        {mp_buf_srcr    sg13_lv_pmos {bfr vbp vdd vdd}}
+        {mp_buf_casl    sg13_lv_pmos {bcl vcp bfl vdd}}
+        {mp_buf_casr    sg13_lv_pmos {gbuf vcp bfr vdd}}
+        {mn_buf_casl    sg13_lv_nmos {bcl vcn bgl vss}}
+        {mn_buf_casr    sg13_lv_nmos {gbuf vcn bgr vss}}
+        {mn_buf_mirl    sg13_lv_nmos {bgl bcl vss vss}}
+        {mn_buf_mirr    sg13_lv_nmos {bgr bcl vss vss}}
+        {mp_buf_out     sg13_lv_pmos {dump gbuf vdd vdd}}
+        {mn_buf_sink    sg13_lv_nmos {dump ibias vss vss}}
+        {r_buf_comp     rppd         {dump bcz vss}}
+        {c_buf_comp     cap_cmim     {bcz gbuf}}
+        {c_dump         cap_cmim     {dump vss}}
     }
 
     # Loop filter: R in series with C1 from vctrl to vss, and C2 across them.
