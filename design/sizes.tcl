@@ -55,24 +55,26 @@ dict set sizes cp r_zero         {w 0.5 l 20 b 0}
 dict set sizes cp c_zero         {w 50 l 50}
 
 # Dump buffer
-# The first stage repeats the replica amplifier; its mirror is short and narrow
-# so that its pole stays above the buffer's crossover.
+# The first stage repeats the replica amplifier, but its mirror is short and
+# narrow so that its pole stays above the buffer's crossover. The sink runs
+# at 4 um, where it follows mn_bias within 10 % over the corners, at about
+# 1.5 times the pump's current.
 dict set sizes cp mn_buf_tail    {w 3 l 9 ng 1}
-dict set sizes cp mn_buf_inl     {w 8 l 2 ng 2}
-dict set sizes cp mn_buf_inr     {w 8 l 2 ng 2}
+dict set sizes cp mn_buf_inl     {w 4 l 2 ng 4}
+dict set sizes cp mn_buf_inr     {w 4 l 2 ng 4}
 dict set sizes cp mp_buf_tail    {w 4 l 4 ng 1}
 dict set sizes cp mp_buf_inl     {w 8 l 2 ng 4}
 dict set sizes cp mp_buf_inr     {w 8 l 2 ng 4}
 dict set sizes cp mp_buf_srcl    {w 4 l 4 ng 2}
 dict set sizes cp mp_buf_srcr    {w 4 l 4 ng 2}
-dict set sizes cp mp_buf_casl    {w 8 l 0.5 ng 2}
-dict set sizes cp mp_buf_casr    {w 8 l 0.5 ng 2}
-dict set sizes cp mn_buf_casl    {w 4 l 0.5 ng 2}
-dict set sizes cp mn_buf_casr    {w 4 l 0.5 ng 2}
+dict set sizes cp mp_buf_casl    {w 4 l 0.5 ng 4}
+dict set sizes cp mp_buf_casr    {w 4 l 0.5 ng 4}
+dict set sizes cp mn_buf_casl    {w 2 l 0.5 ng 4}
+dict set sizes cp mn_buf_casr    {w 2 l 0.5 ng 4}
 dict set sizes cp mn_buf_mirl    {w 1 l 2 ng 1}
 dict set sizes cp mn_buf_mirr    {w 1 l 2 ng 1}
 dict set sizes cp mp_buf_out     {w 5 l 0.35 ng 4}
-dict set sizes cp mn_buf_sink    {w 6 l 9 ng 6}
+dict set sizes cp mn_buf_sink    {w 4 l 4 ng 4}
 
 # Dump buffer compensation, a Miller branch from gbuf to dump, and the dump
 # node's own capacitor

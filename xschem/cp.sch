@@ -208,12 +208,12 @@ C {lab_pin.sym} 1460 1090 0 1 {name=l153 lab=btn}
 C {lab_pin.sym} 1420 1120 0 0 {name=l154 lab=ibias}
 C {lab_pin.sym} 1460 1150 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 1460 1120 0 1 {name=l156 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=mn_buf_inl l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=mn_buf_inl l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l157 lab=bfl}
 C {lab_pin.sym} 1780 0 0 0 {name=l158 lab=dump}
 C {lab_pin.sym} 1820 30 0 1 {name=l159 lab=btn}
 C {lab_pin.sym} 1820 0 0 1 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 160 0 0 {name=mn_buf_inr l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 160 0 0 {name=mn_buf_inr l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 130 0 1 {name=l161 lab=bfr}
 C {lab_pin.sym} 1780 160 0 0 {name=l162 lab=out}
 C {lab_pin.sym} 1820 190 0 1 {name=l163 lab=btn}
@@ -243,22 +243,22 @@ C {lab_pin.sym} 1820 990 0 1 {name=l181 lab=bfr}
 C {lab_pin.sym} 1780 960 0 0 {name=l182 lab=vbp}
 C {lab_pin.sym} 1820 930 0 1 {name=l183 lab=vdd}
 C {lab_pin.sym} 1820 960 0 1 {name=l184 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1120 0 0 {name=mp_buf_casl l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1120 0 0 {name=mp_buf_casl l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1150 0 1 {name=l185 lab=bcl}
 C {lab_pin.sym} 1780 1120 0 0 {name=l186 lab=vcp}
 C {lab_pin.sym} 1820 1090 0 1 {name=l187 lab=bfl}
 C {lab_pin.sym} 1820 1120 0 1 {name=l188 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=mp_buf_casr l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=mp_buf_casr l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 30 0 1 {name=l189 lab=gbuf}
 C {lab_pin.sym} 2140 0 0 0 {name=l190 lab=vcp}
 C {lab_pin.sym} 2180 -30 0 1 {name=l191 lab=bfr}
 C {lab_pin.sym} 2180 0 0 1 {name=l192 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 160 0 0 {name=mn_buf_casl l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 160 0 0 {name=mn_buf_casl l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 130 0 1 {name=l193 lab=bcl}
 C {lab_pin.sym} 2140 160 0 0 {name=l194 lab=vcn}
 C {lab_pin.sym} 2180 190 0 1 {name=l195 lab=bgl}
 C {lab_pin.sym} 2180 160 0 1 {name=l196 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 320 0 0 {name=mn_buf_casr l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 320 0 0 {name=mn_buf_casr l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 290 0 1 {name=l197 lab=gbuf}
 C {lab_pin.sym} 2140 320 0 0 {name=l198 lab=vcn}
 C {lab_pin.sym} 2180 350 0 1 {name=l199 lab=bgr}
@@ -278,7 +278,7 @@ C {lab_pin.sym} 2180 830 0 1 {name=l209 lab=dump}
 C {lab_pin.sym} 2140 800 0 0 {name=l210 lab=gbuf}
 C {lab_pin.sym} 2180 770 0 1 {name=l211 lab=vdd}
 C {lab_pin.sym} 2180 800 0 1 {name=l212 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 960 0 0 {name=mn_buf_sink l=9u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 960 0 0 {name=mn_buf_sink l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 930 0 1 {name=l213 lab=dump}
 C {lab_pin.sym} 2140 960 0 0 {name=l214 lab=ibias}
 C {lab_pin.sym} 2180 990 0 1 {name=l215 lab=vss}
@@ -287,8 +287,8 @@ C {sg13g2_pr/rppd.sym} 2160 1120 0 0 {name=r_buf_comp w=0.5u l=12u model=rppd bo
 C {lab_pin.sym} 2160 1090 0 1 {name=l217 lab=dump}
 C {lab_pin.sym} 2160 1150 0 1 {name=l218 lab=bcz}
 C {sg13g2_pr/cap_cmim.sym} 2520 0 0 0 {name=c_buf_comp model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 2520 -30 0 1 {name=l219 lab=bcz}
-C {lab_pin.sym} 2520 30 0 1 {name=l220 lab=gbuf}
+C {lab_pin.sym} 2520 -30 0 1 {name=l219 lab=gbuf}
+C {lab_pin.sym} 2520 30 0 1 {name=l220 lab=bcz}
 C {sg13g2_pr/cap_cmim.sym} 2520 160 0 0 {name=c_dump model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 2520 130 0 1 {name=l221 lab=dump}
 C {lab_pin.sym} 2520 190 0 1 {name=l222 lab=vss}

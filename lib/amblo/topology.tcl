@@ -74,7 +74,7 @@ namespace eval ::amblo::topology {
         {mp_buf_out     sg13_lv_pmos {dump gbuf vdd vdd}}
         {mn_buf_sink    sg13_lv_nmos {dump ibias vss vss}}
         {r_buf_comp     rppd         {dump bcz vss}}
-        {c_buf_comp     cap_cmim     {bcz gbuf}}
+        {c_buf_comp     cap_cmim     {gbuf bcz}}
         {c_dump         cap_cmim     {dump vss}}
     }
 
