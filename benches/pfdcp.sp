@@ -32,15 +32,20 @@ ib3 vdd ibias3 dc {10u*ibias_scale}
 xc3 vdd 0 ibias3 up3 upb3 dn3 dnb3 out3 cp
 vout3 out3 0 0.9
 
+* Tighten reltol, because the offset is a small difference of large charges.
+* At the default of 1e-3 the offset at ss, 1.08 V, -40 C moved from 50 ps to
+* 21 ps as the step's ceiling went from 20 ps to 250 ps. At 1e-4 ceilings
+* from 5 ps to 250 ps agree within 2 ps there.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
-* Hold the step at 20 ps between edges; the error control shortens it on
-* every transition.
-tran 1p 55n 0 20p
+* Let the error control set the step, at most 250 ps
+tran 1p 55n 0 250p
 
 * Write the waveforms for the post script, which integrates the currents
 wrdata pfdcp_waves.txt v(ref) v(fb) i(vout1) i(vout2) i(vout3)

@@ -28,3 +28,8 @@ puts [format "pfdcp post: the worst offset is at %g V, the worst gain error at %
 foreach name {offset_ps offset_signed_ps gain_error_pct} {
     puts [format "%s = %.6g" $name [dict get $figures $name]]
 }
+
+# Print each level's signed offset, named by its millivolts
+dict for {out zero} [dict get $figures levels] {
+    puts [format "offset_%dmv_ps = %.6g" [expr {round($out * 1000)}] $zero]
+}

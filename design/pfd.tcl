@@ -15,8 +15,8 @@ dict set sizes pfd mn_d_buf {w 1 l 0.13 ng 1}
 dict set sizes pfd mn_d_clk {w 2 l 0.13 ng 1}
 dict set sizes pfd mn_d_comp {w 2.5 l 0.13 ng 1}
 dict set sizes pfd mn_d_inv1 {w 1 l 0.13 ng 1}
-dict set sizes pfd mn_d_keepc {w 1 l 0.13 ng 1}
-dict set sizes pfd mn_d_keept {w 1 l 0.13 ng 1}
+dict set sizes pfd mn_d_keepc {w 1.5 l 0.13 ng 1}
+dict set sizes pfd mn_d_keept {w 1.5 l 0.13 ng 1}
 dict set sizes pfd mn_d_pass {w 0.5 l 0.13 ng 1}
 dict set sizes pfd mn_d_rst {w 1 l 0.13 ng 1}
 dict set sizes pfd mn_d_true {w 2.5 l 0.13 ng 1}
@@ -33,8 +33,8 @@ dict set sizes pfd mn_u_buf {w 1 l 0.13 ng 1}
 dict set sizes pfd mn_u_clk {w 2 l 0.13 ng 1}
 dict set sizes pfd mn_u_comp {w 2.5 l 0.13 ng 1}
 dict set sizes pfd mn_u_inv1 {w 1 l 0.13 ng 1}
-dict set sizes pfd mn_u_keepc {w 1 l 0.13 ng 1}
-dict set sizes pfd mn_u_keept {w 1 l 0.13 ng 1}
+dict set sizes pfd mn_u_keepc {w 1.5 l 0.13 ng 1}
+dict set sizes pfd mn_u_keept {w 1.5 l 0.13 ng 1}
 dict set sizes pfd mn_u_pass {w 0.5 l 0.13 ng 1}
 dict set sizes pfd mn_u_rst {w 1 l 0.13 ng 1}
 dict set sizes pfd mn_u_true {w 2.5 l 0.13 ng 1}
@@ -43,8 +43,8 @@ dict set sizes pfd mp_d_buf {w 2 l 0.13 ng 1}
 dict set sizes pfd mp_d_clk {w 2 l 0.13 ng 1}
 dict set sizes pfd mp_d_comp {w 5 l 0.13 ng 1}
 dict set sizes pfd mp_d_inv1 {w 2 l 0.13 ng 1}
-dict set sizes pfd mp_d_keepc {w 1 l 0.13 ng 1}
-dict set sizes pfd mp_d_keept {w 1 l 0.13 ng 1}
+dict set sizes pfd mp_d_keepc {w 3 l 0.13 ng 1}
+dict set sizes pfd mp_d_keept {w 3 l 0.13 ng 1}
 dict set sizes pfd mp_d_loadc {w 4 l 0.13 ng 1}
 dict set sizes pfd mp_d_loadt {w 4 l 0.13 ng 1}
 dict set sizes pfd mp_d_pass {w 1 l 0.13 ng 1}
@@ -63,8 +63,8 @@ dict set sizes pfd mp_u_buf {w 2 l 0.13 ng 1}
 dict set sizes pfd mp_u_clk {w 2 l 0.13 ng 1}
 dict set sizes pfd mp_u_comp {w 5 l 0.13 ng 1}
 dict set sizes pfd mp_u_inv1 {w 2 l 0.13 ng 1}
-dict set sizes pfd mp_u_keepc {w 1 l 0.13 ng 1}
-dict set sizes pfd mp_u_keept {w 1 l 0.13 ng 1}
+dict set sizes pfd mp_u_keepc {w 3 l 0.13 ng 1}
+dict set sizes pfd mp_u_keept {w 3 l 0.13 ng 1}
 dict set sizes pfd mp_u_pass {w 1 l 0.13 ng 1}
 dict set sizes pfd mp_u_rst {w 2 l 0.13 ng 1}
 dict set sizes pfd mp_u_true {w 5 l 0.13 ng 1}

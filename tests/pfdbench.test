@@ -185,6 +185,72 @@ test pfdbench-pump-gain {a slope 10 % above the pump current reads 10 %} -body {
     expr {abs([dict get $figures gain_error_pct] - 10.0) < 0.5}
 } -result 1
 
+test pfdbench-pump-past-limit {a zero at 34.5 ps reads just past the 34 ps limit} -body {
+    set figures [::amblo::pfdbench::measure_pump [pump_columns [list [level 2e-12] [level 34.5e-12] [level -3e-12]]] 1.2]
+    list [format %.1f [dict get $figures offset_ps]] [dict get $figures offset_out_v] [expr {[dict get $figures offset_ps] > 34.0}]
+} -result {34.5 0.6 1}
+
+test pfdbench-pump-positive-first {a positive worst offset at 0.3 V beats a smaller negative one at 0.9 V} -body {
+    set figures [::amblo::pfdbench::measure_pump [pump_columns [list [level 30e-12] [level 5e-12] [level -29e-12]]] 1.2]
+    list [format %.1f [dict get $figures offset_ps]] [format %.1f [dict get $figures offset_signed_ps]] [dict get $figures offset_out_v]
+} -result {30.0 30.0 0.3}
+
+test pfdbench-pump-negative-last {a negative worst offset at 0.9 V beats a smaller positive one at 0.3 V} -body {
+    set figures [::amblo::pfdbench::measure_pump [pump_columns [list [level 29e-12] [level 5e-12] [level -30e-12]]] 1.2]
+    list [format %.1f [dict get $figures offset_ps]] [format %.1f [dict get $figures offset_signed_ps]] [dict get $figures offset_out_v]
+} -result {30.0 -30.0 0.9}
+
+# Write made-up pump columns to a waveform file, less some vectors
+proc pump_file {name columns {skip {}}} {
+    set names [lsearch -all -inline -not -exact {time v(ref) v(fb) i(vout1) i(vout2) i(vout3)} $skip]
+    set path [file join $::scratch $name]
+    file mkdir $path
+    set channel [open [file join $path pfdcp_waves.txt] w]
+    puts $channel [join $names " "]
+    set count [llength [dict get $columns time]]
+    for {set row 0} {$row < $count} {incr row} {
+        set line {}
+        foreach vector $names {
+            lappend line [lindex [dict get $columns $vector] $row]
+        }
+        puts $channel [join $line " "]
+    }
+    close $channel
+    return $path
+}
+
+# Run the pfdcp post script on a folder
+proc pump_post {folder} {
+    set status [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=1.2 $::tclsh [file join $::root benches pfdcp_post.tcl] 2>@1} output]
+    return [list $status $output]
+}
+
+test pfdbench-pump-post-prints {the pfdcp post script prints the offset, its sign and the gain error} -body {
+    lassign [pump_post [pump_file pump_good [pump_columns [list [level -8e-12] [level 5e-12] [level 3e-12]]]]] status output
+    set levels {}
+    foreach {line millivolts value} [regexp -all -inline -line {^offset_(\d+)mv_ps = (\S+)$} $output] {
+        lappend levels $millivolts [format %.1f $value]
+    }
+    list $status [regexp -all -line {^(offset_ps|offset_signed_ps|gain_error_pct) = } $output] $levels
+} -result {0 3 {300 -8.0 600 5.0 900 3.0}}
+
+test pfdbench-pump-missing-vector {a pump file without the 0.9 V level's current fails} -body {
+    pump_post [pump_file pump_short [pump_columns [list [level 0] [level 0] [level 0]]] i(vout3)]
+} -match glob -result {1 {pfdcp post: pfdcp bench: * names 'time v(ref) v(fb) i(vout1) i(vout2)', expected *}}
+
+test pfdbench-pump-garbled {a pump file with a word for a number fails} -body {
+    set folder [pump_file pump_garbled [pump_columns [list [level 0] [level 0] [level 0]]]]
+    set channel [open [file join $folder pfdcp_waves.txt] a]
+    puts $channel "5.6e-08 0 0 nan-ish 0 0"
+    close $channel
+    pump_post $folder
+} -match glob -result {1 {pfdcp post: pfdcp bench: * holds 'nan-ish', not a number*}}
+
+test pfdbench-pump-post-missing {the pfdcp post script fails on a folder without waveforms} -body {
+    file mkdir [file join $scratch pump_empty]
+    pump_post [file join $scratch pump_empty]
+} -match glob -result {1 {pfdcp post: pfdcp bench: no waveforms at *}}
+
 test pfdbench-pump-dead {a pump that gives no more charge for a later fb fails} -body {
     outcome {::amblo::pfdbench::measure_pump [pump_columns [list {2e-15 1e-15 2e-14} [level 0] [level 0]]] 1.2}
 } -result {pfdcp bench: the pump at 0.3 V gives no more charge for a later fb}

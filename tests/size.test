@@ -204,7 +204,7 @@ test size-pfd-halves-alike {both halves get the same drivers and DN's load is ma
     set sizes [::amblo::logic::pfd_sizes 0.35 {14 7} 20]
     list [dict get $sizes mp_u_true w] [dict get $sizes mp_d_true w] [dict get $sizes mp_d_loadt w] \
         [dict get $sizes mn_delay1 l] [dict get $sizes mp_u_pass w] [dict get $sizes mn_u_keept w]
-} -result {14 14 20 0.35 2.5 1.5}
+} -result {14 14 20 0.35 2.5 4.25}
 
 test size-pfd-every-device {every device of the PFD's topology gets a size} -body {
     set sizes [::amblo::logic::pfd_sizes 0.13 {4 2} 1]

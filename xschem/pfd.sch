@@ -203,22 +203,22 @@ C {lab_pin.sym} 1460 770 0 1 {name=l149 lab=upb}
 C {lab_pin.sym} 1420 800 0 0 {name=l150 lab=u2}
 C {lab_pin.sym} 1460 830 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 1460 800 0 1 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 960 0 0 {name=mp_u_keept l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 960 0 0 {name=mp_u_keept l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 990 0 1 {name=l153 lab=up}
 C {lab_pin.sym} 1420 960 0 0 {name=l154 lab=upb}
 C {lab_pin.sym} 1460 930 0 1 {name=l155 lab=vdd}
 C {lab_pin.sym} 1460 960 0 1 {name=l156 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1120 0 0 {name=mn_u_keept l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1120 0 0 {name=mn_u_keept l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 1090 0 1 {name=l157 lab=up}
 C {lab_pin.sym} 1420 1120 0 0 {name=l158 lab=upb}
 C {lab_pin.sym} 1460 1150 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 1460 1120 0 1 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=mp_u_keepc l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=mp_u_keepc l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 1 {name=l161 lab=upb}
 C {lab_pin.sym} 1780 0 0 0 {name=l162 lab=up}
 C {lab_pin.sym} 1820 -30 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 1820 0 0 1 {name=l164 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 160 0 0 {name=mn_u_keepc l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 160 0 0 {name=mn_u_keepc l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 130 0 1 {name=l165 lab=upb}
 C {lab_pin.sym} 1780 160 0 0 {name=l166 lab=up}
 C {lab_pin.sym} 1820 190 0 1 {name=l167 lab=vss}
@@ -273,22 +273,22 @@ C {lab_pin.sym} 2180 450 0 1 {name=l205 lab=dnb}
 C {lab_pin.sym} 2140 480 0 0 {name=l206 lab=d2}
 C {lab_pin.sym} 2180 510 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 2180 480 0 1 {name=l208 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 640 0 0 {name=mp_d_keept l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 640 0 0 {name=mp_d_keept l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 670 0 1 {name=l209 lab=dn}
 C {lab_pin.sym} 2140 640 0 0 {name=l210 lab=dnb}
 C {lab_pin.sym} 2180 610 0 1 {name=l211 lab=vdd}
 C {lab_pin.sym} 2180 640 0 1 {name=l212 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 800 0 0 {name=mn_d_keept l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 800 0 0 {name=mn_d_keept l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 770 0 1 {name=l213 lab=dn}
 C {lab_pin.sym} 2140 800 0 0 {name=l214 lab=dnb}
 C {lab_pin.sym} 2180 830 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 2180 800 0 1 {name=l216 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 960 0 0 {name=mp_d_keepc l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 960 0 0 {name=mp_d_keepc l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 990 0 1 {name=l217 lab=dnb}
 C {lab_pin.sym} 2140 960 0 0 {name=l218 lab=dn}
 C {lab_pin.sym} 2180 930 0 1 {name=l219 lab=vdd}
 C {lab_pin.sym} 2180 960 0 1 {name=l220 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1120 0 0 {name=mn_d_keepc l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1120 0 0 {name=mn_d_keepc l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 1090 0 1 {name=l221 lab=dnb}
 C {lab_pin.sym} 2140 1120 0 0 {name=l222 lab=dn}
 C {lab_pin.sym} 2180 1150 0 1 {name=l223 lab=vss}

@@ -102,22 +102,25 @@ proc ::amblo::logic::third {width} {
 
 # Return the pass gate's width for a driver's width
 # The pass gate is half the first inverter's width, at least 0.5 um. The pump
-# steers each source between out and dump, so a complement that leads its
-# output opens one switch before the other closes. On the pfdcp bench with
-# the schematic PFD and pump, a pass gate at 110 % of the first inverter left
-# the complement 13 ps early at 1.08 V and an offset of 49 ps; at half width
-# the worst offset over seven points was 21 ps, and at a third it was 46 ps.
+# steers each source between out and dump, so the complement's timing
+# against its output sets how much charge each switch pair moves. On the
+# extracted PFD and pump at 20 points, a pass gate at 110 % of the first
+# inverter left an offset of 144 ps, at 75 % 92 ps, at 60 % 42 ps and at
+# half width 27 ps.
 proc ::amblo::logic::pass {width} {
     return [format %g [expr {max(0.5, round([third $width] * 0.5 * 4.0) / 4.0)}]]
 }
 
 # Return a keeper's width for a driver's width
-# Keepers at a fifth of the driver pull a late output to the other's
-# crossing at the corners where the pass gate and the inverter part. Across
-# the drivers' inputs, keepers of half or a quarter of the first inverter
+# Keepers at 60 % of the driver pull a late output to the other's crossing
+# at the corners where the pass gate and the inverter part. On the extracted
+# PFD and pump at 20 points, keepers at 40 % left the complement 25.4 ps
+# late at ss_hot, 1.08 V, -40 C, and keepers at 80 % and 100 % moved the
+# pump's offset at 125 C to 33 and 42 ps, against 25 ps at 60 %. Across the
+# drivers' inputs, keepers of half or a quarter of the first inverter
 # latched the pair in probe runs.
 proc ::amblo::logic::keeper {width} {
-    return [format %g [expr {max(1.0, round($width / 5.0 * 4.0) / 4.0)}]]
+    return [format %g [expr {max(1.0, round($width * 0.6 * 4.0) / 4.0)}]]
 }
 
 # Size the PFD from the delay inverters' length and the output drivers' widths

@@ -191,6 +191,7 @@ proc ::amblo::pfdbench::measure_pump {columns vdd} {
 
     set worst_offset ""
     set worst_gain ""
+    set levels [dict create]
     foreach name {i(vout1) i(vout2) i(vout3)} out $pump_levels {
         set charges {}
         foreach window $windows {
@@ -207,6 +208,7 @@ proc ::amblo::pfdbench::measure_pump {columns vdd} {
         }
         set zero [expr {$low - $q_low / $slope}]
         set gain [expr {100.0 * ($slope / $icp - 1.0)}]
+        dict set levels $out [expr {$zero * 1e12}]
         if {$worst_offset eq "" || abs($zero) > abs([lindex $worst_offset 0])} {
             set worst_offset [list $zero $out]
         }
@@ -216,5 +218,6 @@ proc ::amblo::pfdbench::measure_pump {columns vdd} {
     }
     return [dict create offset_ps [expr {abs([lindex $worst_offset 0]) * 1e12}] \
         offset_signed_ps [expr {[lindex $worst_offset 0] * 1e12}] offset_out_v [lindex $worst_offset 1] \
-        gain_error_pct [expr {abs([lindex $worst_gain 0])}] gain_out_v [lindex $worst_gain 1]]
+        gain_error_pct [expr {abs([lindex $worst_gain 0])}] gain_out_v [lindex $worst_gain 1] \
+        levels $levels]
 }
