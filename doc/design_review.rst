@@ -4,8 +4,10 @@ Design review findings
 These tables follow the findings of the design review of the plan, one row
 each, with the test or run that covers each one now. Where nothing covers a
 finding yet, the row says "not yet" and names the work item that will. The
-second table holds the findings of the review of the revised plan, and the
-last part lists the cases of the second review of the first plan.
+second table holds the findings of the review of the revised plan, the third
+those of the review of the divider, the pump's charge and the top level's
+budget, and the last part lists the cases of the second review of the first
+plan.
 
 Findings of the first review
 ----------------------------
@@ -130,6 +132,68 @@ Findings of the review of the revised plan
      - medium
      - loop never reads what size writes, the target Kvco is an explicit option, and per-point predictions are never fed back.
      - amblo loop reads only its options, the limits file and the gm/ID tables. loop-command-independent in tests/loop.test changes design/sizes.tcl and adds a VCO's Kvco to the predictions, and the command's output and files stay the same. The [[rebuilt]] entries of signoff/pll.toml hold design/loop.tcl and design/predictions.tcl equal to a clean build.
+
+Findings of the review of the divider, the pump's charge and the top level's budget
+-----------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 20 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The TSPC divider can't follow the VCO's top, so the loop can run away
+     - With the VCO at vctrl = vdd the extracted divider divides by 40 to 95, and at ss_hot, 1.08 V, 125 C it fails at 2.75 GHz.
+     - high
+     - A first stage that outruns the ring, a toggle with phase switching or a 2/3 cell with a current limit on the VCO's top, held by the own row div_runaway.
+     - Not yet. The divider issue rebuilds the divider, and amblo:row:div_runaway and amblo:cell:div stay on the pending list.
+   * - 18
+     - The pump's charge per pulse depends on vctrl
+     - With each dump at the opposite rail, the pfdcp bench gave an offset of 1220 ps at tt and 1.0 to 4.3 ns at 0.9 V over three corners, against 34 ps.
+     - high
+     - The dumps go to a node that a unity-gain buffer holds at vctrl, and the own row pfdcp_offset holds the offset at 34 ps.
+     - The pump's dumps go to dump, which a two-stage buffer with a complementary input pair holds at out. In the signoff run inside .ci/run on a clean clone of commit 9564792 the own row pfdcp_offset was met at all 20 points with 24.94 ps at worst (ss_hot, 1.08 V, 125 C), and the fault dumps_to_rails, which sends the dumps back to the rails, was caught by pfdcp_offset with 536 ps to 3,329 ps over the 20 points (worst at fs_hot, 1.08 V, 125 C), against the clean worst of 24.94 ps. tests/fault_dumps.test checks that the patch moves only the two dump switches, and tests/pfdbench.test holds the post script to made-up charges just past 34 ps, with the worst level first and last and of both signs, and to a missing vector and a garbled file.
+   * - 19
+     - A lock window around zero phase made the PFD's stretch row binding
+     - The PFD's static width error reached 48.3 ps at ss_hot, 1.08 V, -40 C, and the window was 50 ps around zero.
+     - medium
+     - The lock window is 25 ps around the mean of 20 cycles, and the offset has its own row.
+     - The PFD's two halves are now drawn as mirror images, tracks and trunks included. In the same run the stretch row pfd_dead_zone was met with 6.16 ps at worst (sf_cold, 1.08 V, -40 C), and pfdcp_offset holds the combined offset of the PFD and the pump. The lock bench with its window around the mean is not built yet.
+   * - 20
+     - The lock runs were priced from the 172-device stand-in
+     - The extracted cells hold 412 MOS devices, and a closed loop of them cost 1,200 CPU s per simulated us at 20 ps.
+     - high
+     - Fewer, wider fingers in the pump, a precharge near the locked vctrl, a 20 ps step and a warning above 1.0 us.
+     - Not yet. The pump grew from 195 to 239 extracted MOS devices with its dump buffer, and the issue on amblo size cp redraws it with fewer fingers.
+   * - 21
+     - The new faults push CI past 120 minutes
+     - divider_bit_flipped can never lock, and dumps_to_rails and the divider's fault each rerun a 20-point bench.
+     - high
+     - The lock bench stops at the first wrong count, and the pfdcp and div_vco benches are made cheap enough for 20 points twice.
+     - In part. dumps_to_rails reruns the pfdcp bench at 20 points. The bench costs about 56 CPU s a point on the extracted cells, more than twice the 24 s that the budget gives it, as doc/pfd.md says. The lock bench and the divider's fault are not built yet.
+   * - 22
+     - The divider can miscount at the VCO's bottom and hold the loop at vctrl = 0
+     - After a reference pause the VCO runs below 0.5 GHz at the cold 1.08 V points, and a current-mode cell reading its drifting outputs could count extra edges.
+     - medium
+     - The own row div_restart with vctrl at 0 V at the five corners.
+     - Not yet. amblo:row:div_restart stays on the pending list.
+   * - 23
+     - The divider's speed rule compares with the schematic VCO
+     - The extracted VCO reaches 7.544 GHz at ff_cold, 1.32 V, -40 C, 5.2 % over the schematic's 7.17 GHz.
+     - medium
+     - amblo size div asks for 1.2 times the predicted top, and the extracted row div_runaway gates.
+     - Not yet. The divider issue.
+   * - 24
+     - cml_tail_quartered would cut the swing, not the speed
+     - A quarter of the tail with rppd loads quarters the swing and keeps the RC.
+     - medium
+     - The fault becomes divider_first_stage_slowed, which slows the first stage and keeps its logic.
+     - Not yet. amblo:fault:divider_first_stage_slowed stays on the pending list.
 
 Cases of the second review
 --------------------------

@@ -19,10 +19,14 @@ proc ::layout::device::extent {layers {area {-1000 -1000 1000 1000}}} {
 #
 # A unit has its gate contact below the channel only, so that the drain and
 # source can be strapped upwards and the gate downwards on Metal2. Asked for
-# a contact on top, it has it above the channel only.
-proc ::layout::device::mos {kind w l {contact bottom}} {
+# a contact on top, it has it above the channel only. Asked for no vias, it
+# leaves the Metal2 off its drain and source, and the caller draws it.
+proc ::layout::device::mos {kind w l {contact bottom} {vias 1}} {
     variable units
     set key [list $kind $w $l $contact]
+    if {!$vias} {
+        lappend key novias
+    }
     if {[dict exists $units $key]} {
         return [dict get $units $key]
     }
@@ -35,8 +39,12 @@ proc ::layout::device::mos {kind w l {contact bottom}} {
     set top [expr {$contact eq "top"}]
 
     # Draw through the kit's generator
+    set extra {}
+    if {!$vias} {
+        set extra {viasrc 0 viadrn 0}
+    }
     set cell [magic::gencell_makecell sg13g2::$kind \
-        w $w l $l nf 1 m 1 guard 0 topc $top botc [expr {!$top}] doports 0]
+        w $w l $l nf 1 m 1 guard 0 topc $top botc [expr {!$top}] {*}$extra doports 0]
 
     # Measure the diffusion, which fixes every terminal
     set current [cellname list self]

@@ -149,25 +149,12 @@ proc ::layout::logic::trunk_columns {landings nets ports left right} {
     return $columns
 }
 
-# Draw a logic cell from its tiers and write its views
-proc ::layout::logic::build {root cell ports tiers} {
-    puts "layout: reading design/$cell.tcl"
-    set devices [devices $root $cell]
-    check_rows $devices $tiers
-
-    load $cell -quiet
-    ::layout::route::reset
-
-    # Plan every tier's landings, then the trunks, then the tracks
-    set x0 0.0
-    set plans {}
+# Return every net's landings over all tiers, and the nets that need a trunk
+# A net needs one when it joins two channels or leaves the cell.
+proc ::layout::logic::spanning {plans ports} {
     set all [dict create]
     set channels [dict create]
-    set right 0.0
-    foreach tier $tiers {
-        set plan [plan_tier $tier $devices $x0]
-        lappend plans $plan
-        set right [expr {max($right, [dict get $plan right])}]
+    foreach plan $plans {
         foreach channel {gate sd} {
             dict for {net xs} [dict get $plan $channel] {
                 dict incr channels $net
@@ -188,6 +175,28 @@ proc ::layout::logic::build {root cell ports tiers} {
             error "layout: port $port joins no device"
         }
     }
+    return [list $all $spanning]
+}
+
+# Draw a logic cell from its tiers and write its views
+proc ::layout::logic::build {root cell ports tiers} {
+    puts "layout: reading design/$cell.tcl"
+    set devices [devices $root $cell]
+    check_rows $devices $tiers
+
+    load $cell -quiet
+    ::layout::route::reset
+
+    # Plan every tier's landings, then the trunks, then the tracks
+    set x0 0.0
+    set plans {}
+    set right 0.0
+    foreach tier $tiers {
+        set plan [plan_tier $tier $devices $x0]
+        lappend plans $plan
+        set right [expr {max($right, [dict get $plan right])}]
+    }
+    lassign [spanning $plans $ports] all spanning
     set columns [trunk_columns $all $spanning $ports $x0 $right]
 
     # Stack the tiers with their shared tracks
@@ -207,6 +216,11 @@ proc ::layout::logic::build {root cell ports tiers} {
     }
     set top $y
 
+    finish $root $cell $ports $columns $spanning $top
+}
+
+# Route the trunks, label the ports and write the views of a logic cell
+proc ::layout::logic::finish {root cell ports columns spanning top} {
     # Run every port up to the top edge and draw the trunks
     foreach port $ports {
         ::layout::route::extend $port [expr {$top - 0.4}]

@@ -57,33 +57,10 @@ proc ::layout::mirror::narrow_unit {kind w l} {
     if {[dict exists $::layout::device::units $key]} {
         return [dict get $::layout::device::units $key]
     }
-    set cell [magic::gencell_makecell sg13g2::$kind \
-        w $w l $l nf 1 m 1 guard 0 topc 0 botc 1 viasrc 0 viadrn 0 doports 0]
-
-    # Measure it as ::layout::device::mos does
-    set current [cellname list self]
-    load $cell -quiet
-    set diffusion [::layout::device::extent [expr {$kind eq "sg13_lv_nmos" ? "ndiff,ndc" : "pdiff,pdc"}]]
-    load $current -quiet
-    lassign $diffusion left bottom right top
-    if {abs(($top - $bottom) - $w) > 0.006} {
-        error "layout: $kind unit w=$w measures [expr {$top - $bottom}] um of diffusion"
-    }
-    set rules $::sg13g2::ruleset
-    set centre [expr {($left + $right) / 2.0}]
-    set reach [expr {$l / 2.0 + [dict get $rules gate_to_diffcont]}]
-    set unit [dict create \
-        kind $kind w $w l $l cell $cell \
-        width [expr {$right - $left}] \
-        centre $centre \
-        bottom $bottom \
-        top $top \
-        drain [expr {$centre - $reach}] \
-        source [expr {$centre + $reach}] \
-        gate [expr {$bottom - [dict get $rules gate_to_polycont]}] \
-        narrow 1]
 
     # Fill the shared cache so that every row takes this unit
+    set unit [::layout::device::mos $kind $w $l bottom 0]
+    dict set unit narrow 1
     dict set ::layout::device::units $key $unit
     return $unit
 }
@@ -638,29 +615,7 @@ proc ::layout::mirror::build {root cell ports tiers options} {
     puts "layout: $added landings without a strap mirror a partner's"
 
     # Find the nets that need a trunk and give them columns
-    set all [dict create]
-    set channels [dict create]
-    foreach plan $plans {
-        foreach channel {gate sd} {
-            dict for {net xs} [dict get $plan $channel] {
-                dict incr channels $net
-                foreach x $xs {
-                    dict lappend all $net $x
-                }
-            }
-        }
-    }
-    set spanning {}
-    dict for {net count} $channels {
-        if {$count > 1 || $net in $ports} {
-            lappend spanning $net
-        }
-    }
-    foreach port $ports {
-        if {$port ni $spanning} {
-            error "layout: port $port joins no device"
-        }
-    }
+    lassign [::layout::logic::spanning $plans $ports] all spanning
     set columns [columns $all $spanning $pairs [dict get $options centre] $centre 0.0 $right]
 
     # Rank the tracks and check the pairs
@@ -700,36 +655,5 @@ proc ::layout::mirror::build {root cell ports tiers options} {
     }
     set top $y
 
-    # Run every port up to the top edge and draw the trunks
-    foreach port $ports {
-        ::layout::route::extend $port [expr {$top - 0.4}]
-    }
-    dict for {net x} $columns {
-        ::layout::route::assign [list $net] $x
-    }
-    puts "layout: routing [llength $spanning] trunks"
-    ::layout::route::finish
-
-    # Label the ports on their trunks
-    set number 0
-    foreach port $ports {
-        incr number
-        ::layout::draw::pin $port m4 [::layout::route::trunk $port] [expr {$top - 0.5}] $number
-    }
-
-    # Write the views
-    select top cell
-    lassign [box values] llx lly urx ury
-    set width [expr {$urx - $llx}]
-    set height [expr {$ury - $lly}]
-    puts [format "layout: %s is %.2f x %.2f um, %.0f um2" $cell $width $height [expr {$width * $height}]]
-    set folder [file join $root build mag $cell]
-    file mkdir $folder [file join $root build gds]
-    set raw [file join $root build gds $cell.magic.gds]
-    set cells [lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
-    cd $folder
-    writeall force {*}$cells
-    cd $root
-    gds write $raw
-    puts "layout: wrote build/mag/$cell/$cell.mag and $raw"
+    ::layout::logic::finish $root $cell $ports $columns $spanning $top
 }

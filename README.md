@@ -269,7 +269,7 @@ The command prints each point as it finishes, with its band and Kvco, and a note
 
     bin/amblo size pfd [-pulse_ps 250] [-pump design/sizes.tcl] [-nmos sg13_lv_nmos] [-pmos sg13_lv_pmos] [-limits FILE] [-tables DIR] [-bench benches/pfd.sp] [-out design] [-jobs N]
 
-`amblo size pfd` sizes the PFD and writes `pfd.tcl` and `pfd_predictions.tcl`. It sizes both halves' output drivers for the pump's larger switch gate at the slowest point, makes DN's load up to UP's, and takes the shortest delay length whose pulse at the fastest point reaches `-pulse_ps` on the schematic. It then runs `benches/pfd.sp` at the 21 distinct points. `doc/pfd.md` gives the rules and the limits.
+`amblo size pfd` sizes the PFD and writes `pfd.tcl` and `pfd_predictions.tcl`. It sizes both halves' output drivers for the pump's larger switch gate at the slowest point, makes DN's load up to UP's, sizes the pass gate at half the first inverter and the keepers at 60 % of the driver, and takes the shortest delay length whose pulse at the fastest point reaches `-pulse_ps` on the schematic. It then runs `benches/pfd.sp` at the 21 distinct points. `doc/pfd.md` gives the rules and the limits.
 
 | option | default | meaning |
 |---|---|---|
@@ -331,13 +331,13 @@ Inputs written for the tests are in `tests/cases/`, and files taken from elsewhe
 
 `tests/vcobench.test` runs those decks through ngspice in place of the VCO, at known frequencies, just past both band edges, with a late start, with no start, with a stopped step and with steps that have not settled, and holds the measurements to the decks' values. It also runs both post scripts on a missing point, a garbled file and predictions above and below the simulated Kvco. `tests/guard.test` runs the guard-ring check on closed and open rings, a corner touch, a device outside and a missing or garbled layout, in Tcl and through Magic. `tests/size.test` holds the sizing rules against the kit's formulas and the tables, and runs `amblo size vco` with an ideal-pulse deck in place of the bench. It also holds the PFD's driver against a hand calculation from the tables, and runs `amblo size pfd` and `amblo size div` on missing tables, the device `nokit` and targets that they can't reach, each of which must stop and write nothing.
 
-`tests/pfdbench.test` runs the PFD decks: a known pulse of 300 ps with upb 3 ps late and 100 µA of supply current, a pulse of 249 ps, the worst width error in the first and in the last cycle, the later of two skews, a missing DN pulse, a missing vector and a garbled or short file. It holds the pump bench's offset and gain error to made-up charges, with the worst level first and last. `tests/divbench.test` runs the divider decks, where one fb period holds 24 or 26 input cycles or only seven periods are counted, and holds the sweep's f_max to made-up edges with a drop at one step, at the first and at the last. `tests/logic_layout.test` holds the logic layout's track sharing and row checks.
+`tests/pfdbench.test` runs the PFD decks: a known pulse of 300 ps with upb 3 ps late and 100 µA of supply current, a pulse of 249 ps, the worst width error in the first and in the last cycle, the later of two skews, a missing DN pulse, a missing vector and a garbled or short file. It holds the pump bench's offset and gain error to made-up charges, with the worst level first and last and of both signs, a zero just past the 34 ps limit, and the pump post script on a missing vector, a garbled file and a missing folder, each of which must fail. `tests/fault_dumps.test` checks that the dumps_to_rails patch moves only the two dump switches. `tests/divbench.test` runs the divider decks, where one fb period holds 24 or 26 input cycles or only seven periods are counted, and holds the sweep's f_max to made-up edges with a drop at one step, at the first and at the last. `tests/logic_layout.test` holds the logic layout's track sharing and row checks.
 
 `tests/gmid.test` runs ngspice. It builds one table at tt, 27 °C and L = 0.13 µm, and holds every column at VGS = VDS = 0.6 V against a second deck of its own. That deck takes gm and gds by finite differences of operating points, and Cgg and Cgd from AC gate currents at 1 MHz. The threshold is compared with a linear extrapolation at the peak gm of a sweep at VDS = 50 mV. Because those two thresholds are defined differently, they are held within 25 % and not 1 %.
 
 ## The charge pump
 
-The charge pump `cp` has cascoded UP and DN current sources with current-steering switches, and a replica branch whose amplifier trims the UP current until the replica's UP and DN currents agree at vctrl. A fixed part of the UP current, which the amplifier can't remove, lets the pump lift vctrl from a dead rail. `doc/cp.md` describes the circuit, its mismatch budget and its layout.
+The charge pump `cp` has cascoded UP and DN current sources with current-steering switches, and a replica branch whose amplifier trims the UP current until the replica's UP and DN currents agree at vctrl. A fixed part of the UP current, which the amplifier can't remove, lets the pump lift vctrl from a dead rail. While a pulse is off, its source's current goes to the node dump, which a two-stage buffer with a complementary input pair holds at out, so a pulse's charge does not depend on out. `doc/cp.md` describes the circuit, the dump buffer, its mismatch budget and its layout.
 
 | port | direction | description |
 |---|---|---|
@@ -346,17 +346,17 @@ The charge pump `cp` has cascoded UP and DN current sources with current-steerin
 | up, upb, dn, dnb | input | UP and DN with their complements |
 | out | output | vctrl |
 
-The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit 5b2ad1d, on the extracted cell. The last three rows are the project's own, in `signoff/pll.toml`.
+The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit 9564792, on the extracted cell. The last three rows are the project's own, in `signoff/pll.toml`.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| cp_mismatch, 20 points | at most 2 % | 0.209 % | ff_cold, 1.08 V, 125 °C |
-| cp_mismatch_mc, 160 runs | at most 2 % | 1.32 % | tt, 1.08 V, 125 °C, sample 31 |
+| cp_mismatch, 20 points | at most 2 % | 0.193 % | ff_cold, 1.08 V, 125 °C |
+| cp_mismatch_mc, 160 runs | at most 2 % | 1.28 % | tt, 1.08 V, 125 °C, sample 7 |
 | cp_restart, 20 points | at least 4 µA | 8.35 µA | ss_hot, 1.08 V, -40 °C |
-| cp_restart_mc, 40 runs | at least 4 µA | 9.29 µA | tt, 1.08 V, -40 °C, sample 10 |
-| cp_replica_ring, 20 points | at most 30 % | 16.5 % | ff_cold, 1.32 V, -40 °C |
+| cp_restart_mc, 40 runs | at least 4 µA | 9.28 µA | tt, 1.08 V, -40 °C, sample 6 |
+| cp_replica_ring, 20 points | at most 30 % | 17.0 % | ff_cold, 1.32 V, -40 °C |
 
-The cell is 7,942 µm². Its fault dn_width_halved, which halves the main DN source, was caught with a mismatch of 65.6 % to 66.1 %.
+The cell is 12,979 µm² with 239 extracted MOS devices, and it draws 215 µA to 221 µA at tt, 1.2 V, 27 °C with both pulses off. Its fault dn_width_halved, which halves the main DN source, was caught with a mismatch of 65.6 % to 66.1 %, and dumps_to_rails, which sends the dumps back to the rails, was caught by pfdcp_offset with 536 ps to 3,329 ps. The dump buffer's own bench, `benches/cp_dump.sp`, runs outside CI from `signoff/bench.toml`, and `doc/cp.md` gives its figures.
 
 ## The loop filter
 
@@ -414,7 +414,16 @@ The PFD `pfd` has two dynamic halves in true single-phase clocking and a delayed
 | en | input | high runs the detector; low holds it in reset |
 | up, upb, dn, dnb | output | the pump's switch drives |
 
-In the signoff run inside `.ci/run` on a clean clone of commit 2ea1c3b, on the extracted cell at the 20 points, the shortest pulse is 418 ps against at least 250 ps, and the complement skew 19.8 ps against at most 25 ps. The stretch row on the width error misses its 11 ps with 48.3 ps. With the pump, the offset at which the net charge is zero reaches 1.0 to 4.3 ns at 0.9 V, from the pump's switching, which `signoff/pending` lists. The cell is 1,273 µm² and draws 111 µA at tt. `doc/pfd.md` names the runs.
+fb's half is drawn as the mirror image of ref's, tracks and trunks included. In the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit 9564792, on the extracted cells at the 20 points, these rows are met.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| pfd_pulse | at least 250 ps | 402 ps | ff_cold, 1.32 V, -40 °C |
+| pfd_complement_skew | at most 25 ps | 23.3 ps | ss_hot, 1.08 V, -40 °C |
+| pfd_dead_zone, stretch | at most 11 ps | 6.16 ps | sf_cold, 1.08 V, -40 °C |
+| pfdcp_offset, own, PFD with the pump | at most 34 ps | 24.94 ps | ss_hot, 1.08 V, 125 °C |
+
+The cell is 619 µm² and draws 72.3 µA at tt, 1.2 V, 27 °C. `doc/pfd.md` names the runs.
 
 ## The divider
 
@@ -445,7 +454,7 @@ The extracted divider does not yet follow the VCO at vctrl = vdd, so the runaway
 | `taskset -c 0,1 bash .ci/run` on a clean clone of commit 5b2ad1d, two cores | 717 s |
 | `bash .ci/run` on commit 5b2ad1d, eight cores | 257 s |
 
-Most of it is the sign-off. At commit 79a2d9a the spec check ran for 1429 s and the faults for 1139 s, and the vco bench was half of the spec check's CPU time. The same work took from 2612 s to 3295 s over these runs, which left as little as 5 minutes to the 60-minute limit. From commit f978ecb the vco bench runs 12 ns in place of 20 ns, as `doc/vco.md` explains. In that commit's CI the vco bench took 802 CPU s over its 20 points against 1362 CPU s before, and the faults 762 s against 1139 s. Its spec check still took 1345 s, because probe runs on the machine's other cores slowed the other benches, whose runs took up to twice their usual time. On an otherwise idle machine the CI of commit af25a66 took 2623 s, with the spec check at 1148 s and the faults at 725 s. At commit 272adba the build took about 12 minutes, with `amblo size pfd` and `amblo size div`, and the spec check then ran for 1143 s. The PFD bench adds about 10 CPU s a point; the pfdcp, div and div_vco benches cost 0.5 to 5 CPU minutes a point and run outside CI. At commit 5f5bad6 its spec check ran for 1282 s and its faults for 1001 s on two cores. Up to commit 79a2d9a the vco bench ran eight extracted VCOs for 20 ns at each of 20 points, about 68 CPU s a point, and the vco_load_off_band fault reruns it at all 20 points one after another. At commit 150dda1 the spec check ran for 637 s. Its runs of the extracted charge pump take about 4 s each, half of it loading the kit's models. The gm/ID tables added about 80 s at commit a078896. At commit 150dda1 the loop command, the filter's layout and its fault added about 70 s more, and the faults took 81 s in all.
+Most of it is the sign-off. At commit 79a2d9a the spec check ran for 1429 s and the faults for 1139 s, and the vco bench was half of the spec check's CPU time. The same work took from 2612 s to 3295 s over these runs, which left as little as 5 minutes to the 60-minute limit. From commit f978ecb the vco bench runs 12 ns in place of 20 ns, as `doc/vco.md` explains. In that commit's CI the vco bench took 802 CPU s over its 20 points against 1362 CPU s before, and the faults 762 s against 1139 s. Its spec check still took 1345 s, because probe runs on the machine's other cores slowed the other benches, whose runs took up to twice their usual time. On an otherwise idle machine the CI of commit af25a66 took 2623 s, with the spec check at 1148 s and the faults at 725 s. At commit 272adba the build took about 12 minutes, with `amblo size pfd` and `amblo size div`, and the spec check then ran for 1143 s. The PFD bench adds about 10 CPU s a point. From commit 9564792 the pfdcp bench runs in the sign-off at 40 to 86 CPU s a point on the extracted cells, 56 s on average in probe runs of a deck with the same settings, and the fault dumps_to_rails runs it again at all 20 points. The div and div_vco benches cost 0.5 to 5 CPU minutes a point and run outside CI. At commit 5f5bad6 its spec check ran for 1282 s and its faults for 1001 s on two cores. Up to commit 79a2d9a the vco bench ran eight extracted VCOs for 20 ns at each of 20 points, about 68 CPU s a point, and the vco_load_off_band fault reruns it at all 20 points one after another. At commit 150dda1 the spec check ran for 637 s. Its runs of the extracted charge pump take about 4 s each, half of it loading the kit's models. The gm/ID tables added about 80 s at commit a078896. At commit 150dda1 the loop command, the filter's layout and its fault added about 70 s more, and the faults took 81 s in all.
 
 ## Sign-off
 
