@@ -63,15 +63,15 @@ The UP dump feeds the UP current into dump and the DN dump draws the DN current 
 | compensation | c_buf_comp in series with r_buf_comp, from gbuf to dump | a 20 µm by 20 µm cap_cmim (0.60 pF) and an rppd of 0.5 µm by 12 µm |
 | dump capacitor | c_dump, from dump to vss | a 20 µm by 20 µm cap_cmim, 0.60 pF |
 
-The first stage is a folded cascode with a complementary input pair, like the replica amplifier, so one of its pairs conducts over the whole range. Its inputs are dump and out, and its output gbuf drives the common-source PMOS mp_buf_out against the sink. The output stage is class A. The sink draws about 1.5 times the pump current, so the buffer sinks the whole pump current with mp_buf_out still on, and sources it with mp_buf_out at about 2.5 times the pump current. A sink at 4 µm follows mn_bias, at 9 µm, within 10 % over the 20 end points. In a probe run of the DC bias it drew 51.6 µA to 67.8 µA against a pump current of 36 µA to 44 µA.
+The probe runs in this section ran outside the repository, on netlists of the cell while it was designed, and each says what it changed. The first stage is a folded cascode with a complementary input pair, like the replica amplifier, so one of its pairs conducts over the whole range. Its inputs are dump and out, and its output gbuf drives the common-source PMOS mp_buf_out against the sink. The output stage is class A. The sink draws about 1.5 times the pump current, so the buffer sinks the whole pump current with mp_buf_out still on, and sources it with mp_buf_out at about 2.5 times the pump current. A sink at 4 µm follows mn_bias, at 9 µm, within 10 % over the 20 end points. In a probe run of the DC bias it drew 51.6 µA to 67.8 µA against a pump current of 36 µA to 44 µA.
 
 **Offset.** Each switch's source node holds some capacitance, 54.8 fF on cum and 24.4 fF on cdm in the extraction of the cell. When a switch turns on, that node moves from dump's level to out's, so an offset between them moves a charge of about 79 fF times the offset onto out in each cycle. One millivolt is 0.08 fC, 2 ps at 40 µA. The first stage's gain keeps the offset small. The bench `benches/cp_dump.sp` measures it on the extracted cell with both pulses off, and again with UP alone and DN alone, where the buffer carries the whole pump current.
 
 **Bandwidth against the shortest pulse.** The shortest pulse is 402 ps, at ff_cold, 1.32 V, -40 °C. The buffer settles in tens of nanoseconds, so it does not act within a pulse, and it needn't. While UP and DN overlap, both dumps turn off together and dump carries only the difference between the edges, which c_dump holds. A 20 ps difference at 40 µA is 0.8 fC, 1.3 mV on 0.60 pF. What reaches out is dump's level just before the next pulse, and the buffer restores it within the 10 ns cycle. In a probe run of the pfdcp deck at ss_hot, 1.08 V, 125 °C, the pfdcp bench's worst point, dump lay within 0.6 mV of out before every edge, while it moved by up to 26 mV during the pulses.
 
-**Stability.** The buffer is a two-stage amplifier with two high-impedance nodes, gbuf and dump. The Miller branch c_buf_comp with r_buf_comp makes gbuf the dominant pole, and c_dump sets the output pole. In probe runs on the schematic netlist, a first stage with the replica's long mirror (2 µm by 8 µm) put that mirror's pole near the crossover, and a 20 mV step rang by 60 to 130 % past its final value at the fast points. A mirror 0.5 µm long rang little, but it lost its headroom at 125 °C and left 14 mV of offset. The mirror of 1 µm by 2 µm keeps both. `benches/cp_dump.sp` steps out by 20 mV up and down at 0.3 V, 0.6 V and 0.9 V with both pulses off and measures how far dump rings past its final value.
+**Stability.** The buffer is a two-stage amplifier with two high-impedance nodes, gbuf and dump. The Miller branch c_buf_comp with r_buf_comp makes gbuf the dominant pole, and c_dump sets the output pole. In probe runs on the schematic netlist, a first stage with the replica's long mirror (2 µm by 8 µm) put that mirror's pole near the crossover, and a 20 mV step rang by 22 % to 92 % past its final value over the 21 points. A mirror 0.5 µm long rang little, but it lost its headroom at 125 °C and left 14 mV of offset. The mirror of 1 µm by 2 µm keeps both. `benches/cp_dump.sp` steps out by 20 mV up and down at 0.3 V, 0.6 V and 0.9 V with both pulses off and measures how far dump rings past its final value.
 
-**Current.** In probe runs of the schematic netlist at tt, 1.2 V, 27 °C with both pulses off, the pump draws 221 µA against 179 µA before the buffer. The buffer's first stage and sink add about 95 µA, but with the dumps at dump the UP and DN currents now flow through each other instead of to the opposite rails, which saves one pump current. Over the 20 end points the pump draws 188 µA to 249 µA. With the PFD's 47 µA at tt, PFD and pump take about 270 µA of the 0.5 mA that the plan gives the PFD, pump, buffer, precharge and bias.
+**Current.** In probe runs of the schematic netlist at tt, 1.2 V, 27 °C with both pulses off, the pump draws 221 µA against 179 µA before the buffer. The buffer's first stage and sink add about 95 µA, but with the dumps at dump the UP and DN currents now flow through each other instead of to the opposite rails, which saves one pump current. Over the 20 end points the pump draws 188 µA to 249 µA. The extracted pump draws 215 µA to 221 µA at tt, 1.2 V, 27 °C, and with the extracted PFD's 72.3 µA there, PFD and pump take 293 µA of the 0.5 mA that the plan gives the PFD, pump, buffer, precharge and bias.
 
 **The replica.** The replica has no dumps: its switches are held on, and the amplifier holds rep at out. Its sources therefore sit where the main branch's sources sit while their pulses are on. With the dump buffer, the main branch's sources also sit there while their pulses are off, so the replica models them at every instant, and a replica dump would have nothing to follow.
 

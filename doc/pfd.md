@@ -98,7 +98,7 @@ The rows pfd_pulse, pfd_complement_skew, pfdcp_offset and the stretch row pfd_de
 | pfd_pulse | at least 250 ps | 402 ps | ff_cold, 1.32 V, -40 °C |
 | pfd_complement_skew | at most 25 ps | 23.3 ps | ss_hot, 1.08 V, -40 °C |
 | pfd_dead_zone, stretch | at most 11 ps | 6.16 ps, met | sf_cold, 1.08 V, -40 °C |
-| pfdcp_offset (own) | at most 34 ps | 24.94 ps, at 0.9 V | ss_hot, 1.08 V, 125 °C |
+| pfdcp_offset (own) | at most 34 ps | 24.94 ps, -24.94 ps at 0.6 V | ss_hot, 1.08 V, 125 °C |
 
 | check | result |
 |---|---|
