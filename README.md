@@ -442,6 +442,7 @@ The extracted divider does not yet follow the VCO at vctrl = vdd, so the runaway
 
 | run | wall time |
 |---|---|
+| `taskset -c 0,1 bash .ci/run` on a clean clone of commit 9564792, two cores, with another CI run and probe runs on the other cores | 3906 s |
 | `taskset -c 0,1 bash .ci/run` on a clean clone of commit af25a66, two cores | 2623 s |
 | `taskset -c 0,1 bash .ci/run` on a clean clone of commit f978ecb, two cores, with probe runs on the other cores | 2893 s |
 | `taskset -c 0,1 bash .ci/run` on a clean clone of commit 79a2d9a, two cores | 3295 s |
@@ -454,7 +455,7 @@ The extracted divider does not yet follow the VCO at vctrl = vdd, so the runaway
 | `taskset -c 0,1 bash .ci/run` on a clean clone of commit 5b2ad1d, two cores | 717 s |
 | `bash .ci/run` on commit 5b2ad1d, eight cores | 257 s |
 
-Most of it is the sign-off. At commit 79a2d9a the spec check ran for 1429 s and the faults for 1139 s, and the vco bench was half of the spec check's CPU time. The same work took from 2612 s to 3295 s over these runs, which left as little as 5 minutes to the 60-minute limit. From commit f978ecb the vco bench runs 12 ns in place of 20 ns, as `doc/vco.md` explains. In that commit's CI the vco bench took 802 CPU s over its 20 points against 1362 CPU s before, and the faults 762 s against 1139 s. Its spec check still took 1345 s, because probe runs on the machine's other cores slowed the other benches, whose runs took up to twice their usual time. On an otherwise idle machine the CI of commit af25a66 took 2623 s, with the spec check at 1148 s and the faults at 725 s. At commit 272adba the build took about 12 minutes, with `amblo size pfd` and `amblo size div`, and the spec check then ran for 1143 s. The PFD bench adds about 10 CPU s a point. From commit 9564792 the pfdcp bench runs in the sign-off at 40 to 86 CPU s a point on the extracted cells, 56 s on average in probe runs of a deck with the same settings, and the fault dumps_to_rails runs it again at all 20 points. The div and div_vco benches cost 0.5 to 5 CPU minutes a point and run outside CI. At commit 5f5bad6 its spec check ran for 1282 s and its faults for 1001 s on two cores. Up to commit 79a2d9a the vco bench ran eight extracted VCOs for 20 ns at each of 20 points, about 68 CPU s a point, and the vco_load_off_band fault reruns it at all 20 points one after another. At commit 150dda1 the spec check ran for 637 s. Its runs of the extracted charge pump take about 4 s each, half of it loading the kit's models. The gm/ID tables added about 80 s at commit a078896. At commit 150dda1 the loop command, the filter's layout and its fault added about 70 s more, and the faults took 81 s in all.
+Most of it is the sign-off. At commit 79a2d9a the spec check ran for 1429 s and the faults for 1139 s, and the vco bench was half of the spec check's CPU time. The same work took from 2612 s to 3295 s over these runs, which left as little as 5 minutes to the 60-minute limit. From commit f978ecb the vco bench runs 12 ns in place of 20 ns, as `doc/vco.md` explains. In that commit's CI the vco bench took 802 CPU s over its 20 points against 1362 CPU s before, and the faults 762 s against 1139 s. Its spec check still took 1345 s, because probe runs on the machine's other cores slowed the other benches, whose runs took up to twice their usual time. On an otherwise idle machine the CI of commit af25a66 took 2623 s, with the spec check at 1148 s and the faults at 725 s. At commit 272adba the build took about 12 minutes, with `amblo size pfd` and `amblo size div`, and the spec check then ran for 1143 s. At commit 9564792 the spec check ran for 1945 s and the faults for 1270 s on two cores, against 1288 s and 819 s at commit 02c1572, because the pfdcp bench and its fault joined the sign-off and the pump grew from 195 to 239 extracted devices. The PFD bench adds about 10 CPU s a point. From commit 9564792 the pfdcp bench runs in the sign-off at 40 to 86 CPU s a point on the extracted cells, 56 s on average in probe runs of a deck with the same settings, and the fault dumps_to_rails runs it again at all 20 points. The div and div_vco benches cost 0.5 to 5 CPU minutes a point and run outside CI. At commit 5f5bad6 its spec check ran for 1282 s and its faults for 1001 s on two cores. Up to commit 79a2d9a the vco bench ran eight extracted VCOs for 20 ns at each of 20 points, about 68 CPU s a point, and the vco_load_off_band fault reruns it at all 20 points one after another. At commit 150dda1 the spec check ran for 637 s. Its runs of the extracted charge pump take about 4 s each, half of it loading the kit's models. The gm/ID tables added about 80 s at commit a078896. At commit 150dda1 the loop command, the filter's layout and its fault added about 70 s more, and the faults took 81 s in all.
 
 ## Sign-off
 
