@@ -51,8 +51,8 @@ proc measured {name} {
 }
 
 # Run the post script on a folder
-proc post {folder {vdd 1.2}} {
-    set status [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=$vdd $::tclsh [file join $::root benches pfd_post.tcl] 2>@1} output]
+proc post {folder {vdd 1.2} {script pfd_post.tcl}} {
+    set status [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=$vdd $::tclsh [file join $::root benches $script] 2>@1} output]
     return [list $status $output]
 }
 
@@ -221,8 +221,7 @@ proc pump_file {name columns {skip {}}} {
 
 # Run the pfdcp post script on a folder
 proc pump_post {folder} {
-    set status [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=1.2 $::tclsh [file join $::root benches pfdcp_post.tcl] 2>@1} output]
-    return [list $status $output]
+    return [post $folder 1.2 pfdcp_post.tcl]
 }
 
 test pfdbench-pump-post-prints {the pfdcp post script prints the offset, its sign and the gain error} -body {

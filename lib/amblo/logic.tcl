@@ -104,9 +104,9 @@ proc ::amblo::logic::third {width} {
 # The pass gate is half the first inverter's width, at least 0.5 um. The pump
 # steers each source between out and dump, so the complement's timing
 # against its output sets how much charge each switch pair moves. On the
-# extracted PFD and pump at 20 points, a pass gate at 110 % of the first
-# inverter left an offset of 144 ps, at 75 % 92 ps, at 60 % 42 ps and at
-# half width 27 ps.
+# extracted PFD and pump at 20 points, with keepers at a fifth of the driver,
+# a pass gate at 110 % of the first inverter left an offset of 144 ps, at
+# 75 % 92 ps, at 60 % 42 ps and at half width 27 ps.
 proc ::amblo::logic::pass {width} {
     return [format %g [expr {max(0.5, round([third $width] * 0.5 * 4.0) / 4.0)}]]
 }
@@ -115,10 +115,10 @@ proc ::amblo::logic::pass {width} {
 # Keepers at 60 % of the driver pull a late output to the other's crossing
 # at the corners where the pass gate and the inverter part. On the extracted
 # PFD and pump at 20 points, keepers at 40 % left the complement 25.4 ps
-# late at ss_hot, 1.08 V, -40 C, and keepers at 80 % and 100 % moved the
-# pump's offset at 125 C to 33 and 42 ps, against 25 ps at 60 %. Across the
-# drivers' inputs, keepers of half or a quarter of the first inverter
-# latched the pair in probe runs.
+# from its output at ss_hot, 1.08 V, -40 C, and keepers at 80 % and 100 %
+# moved the pump's offset at 125 C to 33 and 42 ps, against 25 ps at 60 %.
+# Across the drivers' inputs, keepers of half or a quarter of the first
+# inverter latched the pair in probe runs.
 proc ::amblo::logic::keeper {width} {
     return [format %g [expr {max(1.0, round($width * 0.6 * 4.0) / 4.0)}]]
 }
