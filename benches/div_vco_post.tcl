@@ -1,7 +1,8 @@
 # Divider and VCO bench post script
 
 # Count the VCO's edges in each fb period of one run. Run from the project
-# root with SIGNOFF_DIR and SIGNOFF_VDD set. A missing or garbled waveform fails.
+# root with SIGNOFF_DIR and SIGNOFF_VDD set. A missing or garbled waveform
+# fails, and so do fewer than eight fb periods after the first fb edge.
 
 set root [pwd]
 lappend auto_path [file join $root lib]
@@ -18,14 +19,13 @@ foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
 # Measure and print
 if {[catch {
     set columns [::amblo::waves::read [file join $env(SIGNOFF_DIR) div_vco_waves.txt] {v(out_p) v(fb)} "div_vco bench"]
-    set figures [::amblo::divbench::measure_vco $columns $env(SIGNOFF_VDD)]
+    set least [dict get $::amblo::divbench::bench_periods div_vco]
+    set figures [::amblo::divbench::measure_vco $columns $env(SIGNOFF_VDD) $least "div_vco bench"]
 } message]} {
     puts stderr "div_vco post: $message"
     exit 1
 }
-puts "div_vco post: [dict get $figures periods] fb periods counted"
+puts "div_vco post: [dict get $figures periods] fb periods counted, at least $least needed"
 foreach name {ratio_ok f_vco_ghz} {
-    if {[dict exists $figures $name]} {
-        puts [format "%s = %.6g" $name [dict get $figures $name]]
-    }
+    puts [format "%s = %.6g" $name [dict get $figures $name]]
 }

@@ -20,30 +20,33 @@ proc outcome {script} {
 }
 
 # Run one ideal-pulse deck in a folder of its own and return the folder
-proc waves {name} {
-    set folder [file join $::scratch $name]
+proc waves {bench name} {
+    set folder [file join $::scratch ${bench}_$name]
     if {[file isdirectory $folder]} {
         return $folder
     }
     file mkdir $folder
-    file copy [file join $::cases div_pulses_$name.sp] $folder
+    set deck ${bench}_pulses_$name.sp
+    file copy [file join $::cases $deck] $folder
     if {[auto_execok ngspice] eq ""} {
         error "divbench.test: ngspice is not on PATH"
     }
+    puts "divbench: running $deck"
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b div_pulses_$name.sp > ngspice.log 2>@1} message]
+    set status [catch {exec ngspice -b $deck > ngspice.log 2>@1} message]
     cd $here
     if {$status} {
-        error "divbench.test: ngspice failed on div_pulses_$name.sp: $message"
+        error "divbench.test: ngspice failed on $deck: $message"
     }
     return $folder
 }
 
-# Run the VCO and divider post script on a folder
-proc post {folder {vdd 1.2}} {
-    set status [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=$vdd $::tclsh [file join $::root benches div_vco_post.tcl] 2>@1} output]
-    return [list $status $output]
+# Run a bench's post script on a folder
+proc post {bench folder {vdd 1.2}} {
+    puts "divbench: running ${bench}_post.tcl on [file tail $folder]"
+    set status [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=$vdd $::tclsh [file join $::root benches ${bench}_post.tcl] 2>@1} output]
+    return [list $status [regsub {\nchild process exited abnormally$} $output ""]]
 }
 
 # Return the figure lines of a post script's output
@@ -51,58 +54,162 @@ proc figures {output} {
     return [regexp -all -inline -line {^\w+ = \S+$} $output]
 }
 
-# Counting
+# Write a waveform file of the given lines into a folder of its own
+proc written {bench name lines} {
+    set folder [file join $::scratch ${bench}_$name]
+    file mkdir $folder
+    set channel [open [file join $folder ${bench}_waves.txt] w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $folder
+}
+
+# Return a bench deck's lines outside comments
+proc deck_lines {bench} {
+    set channel [open [file join $::root benches $bench.sp] r]
+    set lines {}
+    foreach line [split [read $channel] \n] {
+        if {[string trim $line] ne "" && [string index $line 0] ne "*"} {
+            lappend lines [string trim $line]
+        }
+    }
+    close $channel
+    return $lines
+}
+
+# Return the ratio that the divider's control ties in a deck select
+# The taps choose P and the steps tied to vdd make S, so N = 4 P - S.
+proc tied_ratio {bench} {
+    set line [lsearch -inline -regexp [deck_lines $bench] {^xdiv\s}]
+    set nodes [lrange $line 1 end-1]
+    if {[llength $nodes] != 12 || [lindex $line end] ne "div"} {
+        error "$bench.sp: the divider's line is '$line'"
+    }
+    set high {}
+    foreach node [lrange $nodes 6 end] {
+        switch -- $node {
+            vdd {lappend high 1}
+            0 {lappend high 0}
+            default {error "$bench.sp: the control $node is tied neither to vdd nor to 0"}
+        }
+    }
+    set taps [dict create {1 0 0} 4 {1 1 0} 5 {0 1 0} 6 {0 1 1} 7 {0 0 1} 8]
+    set prescale [dict get $taps [lrange $high 0 2]]
+    set swallowed [expr {[lindex $high 3] + [lindex $high 4] + [lindex $high 5]}]
+    return [expr {4 * $prescale - $swallowed}]
+}
+
+# Counting at the top frequency
+puts "divbench.test: counting at the top frequency"
 test divbench-good {nine periods of 25 give ratio_ok = 1 and the VCO's 2.5 GHz} -body {
-    lassign [post [waves good]] status output
+    lassign [post div_vco [waves div_vco good]] status output
     list $status [figures $output]
 } -result {0 {{ratio_ok = 1} {f_vco_ghz = 2.5}}}
 
+test divbench-least {eight periods of 25, where the bench stops, give ratio_ok = 1} -body {
+    lassign [post div_vco [waves div_vco least]] status output
+    list $status [lindex [figures $output] 0]
+} -result {0 {ratio_ok = 1}}
+
 test divbench-dropped {a period that holds 24 gives ratio_ok = 0} -body {
-    lassign [post [waves dropped]] status output
+    lassign [post div_vco [waves div_vco dropped]] status output
     list $status [lindex [figures $output] 0]
 } -result {0 {ratio_ok = 0}}
 
 test divbench-extra-last {a last period that holds 26 gives ratio_ok = 0} -body {
-    lassign [post [waves extra]] status output
-    lindex [figures $output] 0
-} -result {ratio_ok = 0}
+    lassign [post div_vco [waves div_vco extra]] status output
+    list $status [lindex [figures $output] 0]
+} -result {0 {ratio_ok = 0}}
 
-test divbench-few {seven good periods, one short of eight counted, give ratio_ok = 0} -body {
-    lassign [post [waves few]] status output
-    lindex [figures $output] 0
-} -result {ratio_ok = 0}
+test divbench-few {seven good periods, one short of eight, fail with no figure} -body {
+    lassign [post div_vco [waves div_vco few]] status output
+    list $status [figures $output] $output
+} -match glob -result {1 {} {*div_vco post: div_vco bench: fb rises 8 times up to *, which leaves 7 periods after the first edge, fewer than the 8 counted}}
 
 test divbench-counts {the counts follow the periods edge by edge} -body {
-    set columns [::amblo::waves::read [file join [waves dropped] div_vco_waves.txt] {v(out_p) v(fb)} "div_vco bench"]
+    set columns [::amblo::waves::read [file join [waves div_vco dropped] div_vco_waves.txt] {v(out_p) v(fb)} "div_vco bench"]
     ::amblo::divbench::counts [dict get $columns time] [dict get $columns v(out_p)] [dict get $columns v(fb)] 0.6 0
 } -result {25 25 25 25 24 25 25 25 25}
 
-# Broken inputs
-test divbench-missing {a folder without waveforms fails} -body {
-    file mkdir [file join $scratch empty]
-    post [file join $scratch empty]
-} -match glob -result {1 {div_vco post: div_vco bench: no waveforms at *}}
+# Counting at the bottom frequency
+puts "divbench.test: counting at the bottom frequency"
+test divbench-restart-good {two periods of 25, where the bench stops, give ratio_ok = 1 and the VCO's 0.8 GHz} -body {
+    lassign [post div_restart [waves div_restart good]] status output
+    list $status [figures $output]
+} -result {0 {{ratio_ok = 1} {f_vco_ghz = 0.8}}}
 
-test divbench-garbled {a file with a word for a number fails} -body {
-    set path [file join $scratch garbled.txt]
-    set channel [open $path w]
-    puts $channel "time v(out_p) v(fb)"
-    puts $channel "0 0 0"
-    puts $channel "1e-12 high 0"
-    close $channel
-    outcome {::amblo::waves::read $path {v(out_p) v(fb)} "div_vco bench"}
-} -match glob -result {div_vco bench: * line 3 holds 'high', not a number}
+test divbench-restart-dropped {a period that holds 24 gives ratio_ok = 0} -body {
+    lassign [post div_restart [waves div_restart dropped]] status output
+    list $status [lindex [figures $output] 0]
+} -result {0 {ratio_ok = 0}}
 
-test divbench-missing-vector {a file without fb fails} -body {
-    set path [file join $scratch nofb.txt]
-    set channel [open $path w]
-    puts $channel "time v(out_p)"
-    puts $channel "0 0"
-    close $channel
-    outcome {::amblo::waves::read $path {v(out_p) v(fb)} "div_vco bench"}
-} -match glob -result {div_vco bench: * names 'time v(out_p)', expected 'time v(out_p) v(fb)'}
+test divbench-restart-extra {a period that holds 26 gives ratio_ok = 0} -body {
+    lassign [post div_restart [waves div_restart extra]] status output
+    list $status [lindex [figures $output] 0]
+} -result {0 {ratio_ok = 0}}
+
+test divbench-restart-few {one period, one short of two, fails with no figure} -body {
+    lassign [post div_restart [waves div_restart few]] status output
+    list $status [figures $output] $output
+} -match glob -result {1 {} {*div_restart post: div_restart bench: fb rises 2 times up to *, which leaves 1 periods after the first edge, fewer than the 2 counted}}
+
+test divbench-restart-dead {an fb that never rises fails with no figure} -body {
+    lassign [post div_restart [waves div_restart dead]] status output
+    list $status [figures $output] $output
+} -match glob -result {1 {} {*div_restart post: div_restart bench: fb rises 0 times up to 5e-08 s, which leaves 0 periods after the first edge, fewer than the 2 counted}}
+
+# Broken inputs, for each post script
+puts "divbench.test: broken waveform files"
+foreach bench {div_vco div_restart} {
+    test divbench-$bench-missing "a folder without waveforms fails $bench" -body {
+        file mkdir [file join $scratch ${bench}_empty]
+        post $bench [file join $scratch ${bench}_empty]
+    } -match glob -result "1 {*$bench post: $bench bench: no waveforms at *}"
+
+    test divbench-$bench-garbled "a word for a number fails $bench" -body {
+        lassign [post $bench [written $bench garbled {{time v(out_p) v(fb)} {0 0 0} {1e-12 high 0}}]] status output
+        list $status [figures $output] $output
+    } -match glob -result "1 {} {*$bench post: $bench bench: * line 3 holds 'high', not a number}"
+
+    test divbench-$bench-cut "a last line cut short fails $bench" -body {
+        lassign [post $bench [written $bench cut {{time v(out_p) v(fb)} {0 0 0} {1e-12 1.2 0} {2e-12 1.2}}]] status output
+        list $status [figures $output] $output
+    } -match glob -result "1 {} {*$bench post: $bench bench: * line 4 has 2 fields, expected 3}"
+
+    test divbench-$bench-no-fb "a file without fb fails $bench" -body {
+        lassign [post $bench [written $bench nofb {{time v(out_p)} {0 0}}]] status output
+        list $status $output
+    } -match glob -result "1 {*$bench post: $bench bench: * names 'time v(out_p)', expected 'time v(out_p) v(fb)'}"
+}
+
+# Bench decks
+puts "divbench.test: the bench decks"
+foreach bench {div_vco div_restart} {
+    test divbench-$bench-ties "the control ties of $bench select divide by 25" -body {
+        tied_ratio $bench
+    } -result 25
+
+    test divbench-$bench-counter "the edge counter of $bench stops one fb edge past the periods counted" -body {
+        set lines [deck_lines $bench]
+        set stages [llength [lsearch -all -regexp $lines {^aedge\d+\s.*\sstage$}]]
+        set stop [lsearch -regexp $lines {^stop when v\(done\) > 0\.5$}]
+        set tran [lsearch -regexp $lines {^tran 10p \S+ 0 10p$}]
+        list [expr {$stages - [dict get $::amblo::divbench::bench_periods $bench]}] [expr {$stop >= 0 && $stop < $tran}]
+    } -result {1 1}
+
+    test divbench-$bench-writes "$bench writes the file that its post script reads" -body {
+        expr {"wrdata ${bench}_waves.txt v(out_p) v(fb)" in [deck_lines $bench]}
+    } -result 1
+}
+
+# Counts of other users
+puts "divbench.test: counts for the sweep and the sizing check"
+test divbench-ratio-default {without a least count, seven periods still give 0 for the sweep and the sizing check} -body {
+    list [::amblo::divbench::ratio_ok [lrepeat 7 25]] [::amblo::divbench::ratio_ok [lrepeat 8 25]] [::amblo::divbench::ratio_ok {25 25} 2]
+} -result {0 1 1}
 
 # Sweep, from made-up waveforms
+puts "divbench.test: the sweep from made-up edges"
 # Return sweep columns whose fb holds the given count at each step, and whose
 # supply draws a known current at each step, 1 mA at the first
 proc sweep_columns {counts_by_step} {

@@ -4,6 +4,10 @@ namespace eval ::amblo::divbench {
     variable ratio 25
     variable least_periods 8
 
+    # Least fb periods that the VCO and divider benches count after fb's
+    # first edge. Each bench's edge counter stops its run one edge later.
+    variable bench_periods {div_vco 8 div_restart 2}
+
     # Input steps of benches/div.sp in GHz, each held for ten fb periods
     # from 1.5 ns. The first period of each step is left out.
     variable steps {2.5 3.0 3.5 4.0 4.5 5.0 5.5 6.0 6.5 7.0 7.5 8.0 9.0}
@@ -63,20 +67,26 @@ proc ::amblo::divbench::measure_sweep {columns vdd} {
     return [list $figures $passed]
 }
 
-# Measure the VCO and divider bench: the count and the VCO's frequency
+# Measure a VCO and divider bench: the count and the VCO's frequency
 # The periods after the first fb edge are counted, and the frequency comes
-# from out_p's edges over the last half of the run.
-proc ::amblo::divbench::measure_vco {columns vdd} {
+# from out_p's edges over the last half of the run. Fewer periods than the
+# least count fail, since the bench stops on a count of fb edges and a run
+# that ends short of it has met its time bound.
+proc ::amblo::divbench::measure_vco {columns vdd least what} {
     set times [dict get $columns time]
     set level [expr {$vdd / 2.0}]
     set edges [::amblo::vcobench::crossings $times [dict get $columns v(fb)] $level rise]
-    if {[llength $edges] < 2} {
-        return [dict create ratio_ok 0 periods 0]
+    set counts {}
+    if {[llength $edges] > 0} {
+        set counts [counts $times [dict get $columns v(out_p)] [dict get $columns v(fb)] $level [lindex $edges 0]]
     }
-    set counts [counts $times [dict get $columns v(out_p)] [dict get $columns v(fb)] $level [lindex $edges 0]]
+    if {[llength $counts] < $least} {
+        error [format "%s: fb rises %d times up to %.4g s, which leaves %d periods after the first edge, fewer than the %d counted" \
+            $what [llength $edges] [lindex $times end] [llength $counts] $least]
+    }
     set half [expr {[lindex $times end] / 2.0}]
     set frequency [::amblo::vcobench::frequency [::amblo::vcobench::crossings $times [dict get $columns v(out_p)] $level rise $half]]
-    return [dict create ratio_ok [ratio_ok $counts] periods [llength $counts] f_vco_ghz [expr {$frequency / 1e9}]]
+    return [dict create ratio_ok [ratio_ok $counts $least] periods [llength $counts] f_vco_ghz [expr {$frequency / 1e9}]]
 }
 
 # Count the rising input edges in each period of fb after a time
@@ -112,10 +122,13 @@ proc ::amblo::divbench::counts {times input fb level from {to ""}} {
 }
 
 # Return 1 when there are enough periods and each holds the ratio
-proc ::amblo::divbench::ratio_ok {counts} {
+proc ::amblo::divbench::ratio_ok {counts {least ""}} {
     variable ratio
     variable least_periods
-    if {[llength $counts] < $least_periods} {
+    if {$least eq ""} {
+        set least $least_periods
+    }
+    if {[llength $counts] < $least} {
         return 0
     }
     foreach count $counts {

@@ -1,4 +1,4 @@
-* Seven fb periods of 25 cycles
+* Seven fb periods of 25 cycles at 2.5 GHz
 * Written by tests/cases/div_pulses.tcl; rebuild it with that script instead of editing it.
 .param vdd=1.2
 vout out_p 0 pulse(0 {vdd} 2.19e-09 20p 20p 1.8e-10 4e-10)

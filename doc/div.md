@@ -35,13 +35,22 @@ The check runs on the schematic without wiring. The scales start at 2 because, i
 
 `benches/div.sp` drives the extracted divider from a differential source that steps from 2.5 GHz through 3.0 to 8.0 GHz in 0.5 GHz steps and then 9.0 GHz, each step held for ten fb periods with its phase continuous. `benches/div_steps.tcl` writes it. `benches/div_post.tcl` counts the input's rising edges in each fb period, edge by edge, leaves out the first period of each step, and prints f_max_ghz, the last step whose eight or more periods all hold 25 before the first step that fails, and idd_ma, the supply current over the 2.5 GHz step.
 
-`benches/div_vco.sp` joins the extracted VCO, with vctrl tied to vdd, to the extracted divider for 80 ns. `benches/div_vco_post.tcl` counts out_p's edges in every fb period after the first fb edge and prints ratio_ok, 1 when there are at least eight periods and each holds 25, and f_vco_ghz, the VCO's frequency over the last 40 ns.
+`benches/div_vco.sp` joins the extracted VCO, with vctrl tied to vdd, to the extracted divider, whose controls are tied for 25. An ideal edge counter in the bench, a shift register of XSPICE flip-flops clocked by fb at mid-supply, stops the run 0.2 ns after fb's ninth rising edge, and a 120 ns bound stops a run whose divider gives fewer. `benches/div_vco_post.tcl` counts out_p's edges in every fb period after the first fb edge and prints ratio_ok, 1 when each of the periods holds 25, and f_vco_ghz, the VCO's frequency over the last half of the run. Fewer than eight periods fail the post script, so a divider that stops or counts far too many cycles fails the row rather than reading 0.
 
-Both benches cost minutes a point. The sweep simulates 678 ns of the extracted divider, about 5 CPU minutes a point, and CI's 60 minutes on two cores cannot hold either at 20 points. They run from `signoff/bench.toml` with `signoff sim`, at the points below.
+`benches/div_restart.sp` is the same bench with vctrl at 0 V. Its counter stops the run at fb's third rising edge, and its bound is 250 ns. `benches/div_restart_post.tcl` prints the same figures over at least two periods.
+
+| bench | vctrl | stops at | bound | periods counted | row |
+|---|---|---|---|---|---|
+| div_vco | vdd | fb's ninth rising edge | 120 ns | at least 8 | div_runaway, 20 points |
+| div_restart | 0 V | fb's third rising edge | 250 ns | at least 2 | div_restart, five corners |
+
+The counter holds XSPICE devices, for which ngspice lowers trtol to 1 for the whole circuit. Both decks set xtrtol to 7, its default, so that the cells take the same time steps as in a deck without them. In probe runs outside the repository, in the working tree after commit 472fbf9, with the extracted VCO and an ideal divide-by-25 in place of the divider, the div_vco run stopped at 28 to 66 ns over the 20 points, and the div_restart run at 49 to 89 ns over the five corners, where the VCO ran at 0.55 to 0.97 GHz. With the present divider behind a wrapper that gives it the new ports, one run took 77 CPU s to the 120 ns bound at ss_hot, 1.08 V, 125 °C, and the restart run took 59 CPU s there. Both benches run in the sign-off from `signoff/pll.toml`.
+
+The sweep simulates 678 ns of the extracted divider, about 5 CPU minutes a point, and CI's 60 minutes on two cores cannot hold it at 20 points. It runs from `signoff/bench.toml` with `signoff sim`, at the points below.
 
 ## Results
 
-These figures come from `signoff sim signoff/bench.toml div` and `signoff sim signoff/bench.toml div_vco` at three points, run in the working tree of commit 6d49a4d, on the extracted cells.
+These figures come from `signoff sim signoff/bench.toml div` and from the 80 ns div_vco bench that preceded the edge counter, at three points, run in the working tree of commit 6d49a4d, on the extracted cells.
 
 | point | f_max | the VCO at vctrl = vdd | counts at vctrl = vdd | idd at 2.5 GHz |
 |---|---|---|---|---|
@@ -90,4 +99,4 @@ A layout with every device wider than 4 µm folded into fingers, tried in the wo
 
 ## Known issues
 
-The divider does not follow the VCO at vctrl = vdd at any of the three points, so the runaway row div_vco.ratio_ok is not written, and the pending row amblo:cell:div says so. The likelier routes are a compact layout of the first counter, with local wiring in Metal1 and Metal2 in place of the tiers' tracks, or a VCO whose top frequency is clamped nearer the band. The divider draws 1.54 mA at tt, 2.4 % over its share of the power plan. The div bench is not run by signoff at every corner and at both supply and temperature ends, only at the three points above.
+The divider does not follow the VCO at vctrl = vdd at any of the three points, and the pending row amblo:cell:div says so. The rows div_runaway and div_restart are written for the rebuilt divider with tap and step controls, and stand on the pending list until it is laid out. The likelier routes are a compact layout of the first counter, with local wiring in Metal1 and Metal2 in place of the tiers' tracks, or a VCO whose top frequency is clamped nearer the band. The divider draws 1.54 mA at tt, 2.4 % over its share of the power plan. The div bench is not run by signoff at every corner and at both supply and temperature ends, only at the three points above.
