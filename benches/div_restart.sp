@@ -7,10 +7,8 @@ vctrl vctrl 0 0
 ven en 0 pwl(0 0 0.5n 0 0.52n {vdd})
 
 * VCO with a dead control rail, driving the divider from both outputs
-* tap3 and tap4 high give P = 7, and the three steps high give S = 3, so the
-* divider counts 4 P - S = 25.
 xvco vdd 0 vctrl en out_p out_n vco
-xdiv vdd 0 out_p out_n en fb 0 vdd vdd vdd vdd vdd div
+xdiv vdd 0 out_p out_n en fb div
 
 * fb edge counter
 * Ideal flip-flops in a shift register read fb at mid-supply, as the post

@@ -151,7 +151,7 @@ Findings of the review of the divider, the pump's charge and the top level's bud
      - With the VCO at vctrl = vdd the extracted divider divides by 40 to 95, and at ss_hot, 1.08 V, 125 C it fails at 2.75 GHz.
      - high
      - A first stage that outruns the ring, a toggle with phase switching or a 2/3 cell with a current limit on the VCO's top, held by the own row div_runaway.
-     - Not yet. The divider issue rebuilds the divider with tap and step controls. The own row div_runaway is written in signoff/pll.toml on benches/div_vco.sp, which stops at fb's ninth rising edge, and pll:spec:div_runaway and amblo:cell:div stay on the pending list until the new cell is laid out.
+     - Not yet. ``benches/div_vco.sp`` now stops at fb's ninth rising edge and runs from ``signoff/bench.toml``, outside CI. The route study in ``doc/div.md`` chose a four-phase ring at the VCO's rate, whose en-gated clock driver does not yet reach the VCO's top, so amblo:row:div_runaway and amblo:cell:div stay on the pending list.
    * - 18
      - The pump's charge per pulse depends on vctrl
      - With each dump at the opposite rail, the pfdcp bench gave an offset of 1220 ps at tt and 1.0 to 4.3 ns at 0.9 V over three corners, against 34 ps.
@@ -181,7 +181,7 @@ Findings of the review of the divider, the pump's charge and the top level's bud
      - After a reference pause the VCO runs below 0.5 GHz at the cold 1.08 V points, and a current-mode cell reading its drifting outputs could count extra edges.
      - medium
      - The own row div_restart with vctrl at 0 V at the five corners.
-     - Not yet. The own row div_restart is written in signoff/pll.toml on benches/div_restart.sp, and pll:spec:div_restart stays on the pending list until the rebuilt divider is laid out.
+     - The own row div_restart in ``signoff/pll.toml``, on ``benches/div_restart.sp`` at the five corners. The present divider counts 25 in every period there, with the VCO at 0.55 to 0.97 GHz (``signoff sim signoff/bench.toml div_restart`` in the working tree after commit f707066, given in ``doc/div.md``).
    * - 23
      - The divider's speed rule compares with the schematic VCO
      - The extracted VCO reaches 7.544 GHz at ff_cold, 1.32 V, -40 C, 5.2 % over the schematic's 7.17 GHz.

@@ -77,26 +77,15 @@ proc deck_lines {bench} {
     return $lines
 }
 
-# Return the ratio that the divider's control ties in a deck select
-# The taps choose P and the steps tied to vdd make S, so N = 4 P - S.
-proc tied_ratio {bench} {
+# Return the divider's nodes in a deck, checked against the cell's ports
+proc divider_nodes {bench} {
     set line [lsearch -inline -regexp [deck_lines $bench] {^xdiv\s}]
     set nodes [lrange $line 1 end-1]
-    if {[llength $nodes] != 12 || [lindex $line end] ne "div"} {
-        error "$bench.sp: the divider's line is '$line'"
+    set ports [::amblo::topology::cell div ports]
+    if {[llength $nodes] != [llength $ports] || [lindex $line end] ne "div"} {
+        error "$bench.sp: the divider's line '$line' does not match its ports '$ports'"
     }
-    set high {}
-    foreach node [lrange $nodes 6 end] {
-        switch -- $node {
-            vdd {lappend high 1}
-            0 {lappend high 0}
-            default {error "$bench.sp: the control $node is tied neither to vdd nor to 0"}
-        }
-    }
-    set taps [dict create {1 0 0} 4 {1 1 0} 5 {0 1 0} 6 {0 1 1} 7 {0 0 1} 8]
-    set prescale [dict get $taps [lrange $high 0 2]]
-    set swallowed [expr {[lindex $high 3] + [lindex $high 4] + [lindex $high 5]}]
-    return [expr {4 * $prescale - $swallowed}]
+    return $nodes
 }
 
 # Counting at the top frequency
@@ -185,9 +174,9 @@ foreach bench {div_vco div_restart} {
 # Bench decks
 puts "divbench.test: the bench decks"
 foreach bench {div_vco div_restart} {
-    test divbench-$bench-ties "the control ties of $bench select divide by 25" -body {
-        tied_ratio $bench
-    } -result 25
+    test divbench-$bench-ports "$bench joins the divider to the VCO's outputs on the cell's ports" -body {
+        lrange [divider_nodes $bench] 0 5
+    } -result {vdd 0 out_p out_n en fb}
 
     test divbench-$bench-counter "the edge counter of $bench stops one fb edge past the periods counted" -body {
         set lines [deck_lines $bench]

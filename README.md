@@ -331,7 +331,7 @@ Inputs written for the tests are in `tests/cases/`, and files taken from elsewhe
 
 `tests/vcobench.test` runs those decks through ngspice in place of the VCO, at known frequencies, just past both band edges, with a late start, with no start, with a stopped step and with steps that have not settled, and holds the measurements to the decks' values. It also runs both post scripts on a missing point, a garbled file and predictions above and below the simulated Kvco. `tests/guard.test` runs the guard-ring check on closed and open rings, a corner touch, a device outside and a missing or garbled layout, in Tcl and through Magic. `tests/size.test` holds the sizing rules against the kit's formulas and the tables, and runs `amblo size vco` with an ideal-pulse deck in place of the bench. It also holds the PFD's driver against a hand calculation from the tables, and runs `amblo size pfd` and `amblo size div` on missing tables, the device `nokit` and targets that they can't reach, each of which must stop and write nothing.
 
-`tests/pfdbench.test` runs the PFD decks: a known pulse of 300 ps with upb 3 ps late and 100 µA of supply current, a pulse of 249 ps, the worst width error in the first and in the last cycle, the later of two skews, a missing DN pulse, a missing vector and a garbled or short file. It holds the pump bench's offset and gain error to made-up charges, with the worst level first and last and of both signs, a zero just past the 34 ps limit, and the pump post script on a missing vector, a garbled file and a missing folder, each of which must fail. `tests/fault_dumps.test` checks that the dumps_to_rails patch moves only the two dump switches. `tests/divbench.test` runs the divider decks of both VCO and divider benches, where every fb period holds 25, one holds 24 or 26, or too few periods are counted, and runs each post script on a missing, garbled or cut file, which must fail like too few periods. It checks that each deck ties the divider's controls for 25 and stops one fb edge past the periods that its post script counts, and holds the sweep's f_max to made-up edges with a drop at one step, at the first and at the last. `tests/logic_layout.test` holds the logic layout's track sharing and row checks.
+`tests/pfdbench.test` runs the PFD decks: a known pulse of 300 ps with upb 3 ps late and 100 µA of supply current, a pulse of 249 ps, the worst width error in the first and in the last cycle, the later of two skews, a missing DN pulse, a missing vector and a garbled or short file. It holds the pump bench's offset and gain error to made-up charges, with the worst level first and last and of both signs, a zero just past the 34 ps limit, and the pump post script on a missing vector, a garbled file and a missing folder, each of which must fail. `tests/fault_dumps.test` checks that the dumps_to_rails patch moves only the two dump switches. `tests/divbench.test` runs the post scripts of the div_vco and div_restart benches on decks of ideal pulses, where every fb period holds 25, one holds 24 or 26, or too few periods are counted, and on a missing, garbled or cut file, which must fail like too few periods. It checks that each bench joins the divider to the VCO's outputs on the cell's ports and stops one fb edge past the periods that its post script counts, and holds the sweep's f_max to made-up edges with a drop at one step, at the first and at the last. `tests/logic_layout.test` holds the logic layout's track sharing and row checks.
 
 `tests/gmid.test` runs ngspice. It builds one table at tt, 27 °C and L = 0.13 µm, and holds every column at VGS = VDS = 0.6 V against a second deck of its own. That deck takes gm and gds by finite differences of operating points, and Cgg and Cgd from AC gate currents at 1 MHz. The threshold is compared with a linear extrapolation at the peak gm of a sweep at VDS = 50 mV. Because those two thresholds are defined differently, they are held within 25 % and not 1 %.
 
@@ -436,7 +436,7 @@ The divider `div` divides by 25 as two divide-by-five counters of three flip-flo
 | en | input | high runs the counters; low resets them |
 | fb | output | the divided clock |
 
-The extracted divider does not yet follow the VCO at vctrl = vdd. A rebuilt divider with tap and step controls is on its way, and the own rows div_runaway, at vctrl = vdd over the 20 points, and div_restart, at vctrl = 0 V at the five corners, are written for it and stand on `signoff/pending` until it is laid out. `doc/div.md` gives the present divider's highest input frequency at three points against the VCO's.
+The extracted divider does not yet follow the VCO at vctrl = vdd, so the runaway row is not written and `signoff/pending` says so. It counts 25 with the VCO at vctrl = 0 V at the five corners, which the own row div_restart holds. `doc/div.md` gives its highest input frequency at three points against the VCO's, and the study of the two routes to a divider that follows the VCO's top.
 
 ## CI time
 
@@ -455,7 +455,7 @@ The extracted divider does not yet follow the VCO at vctrl = vdd. A rebuilt divi
 | `taskset -c 0,1 bash .ci/run` on a clean clone of commit 5b2ad1d, two cores | 717 s |
 | `bash .ci/run` on commit 5b2ad1d, eight cores | 257 s |
 
-Most of it is the sign-off. At commit 79a2d9a the spec check ran for 1429 s and the faults for 1139 s, and the vco bench was half of the spec check's CPU time. The same work took from 2612 s to 3295 s over these runs, which left as little as 5 minutes to the 60-minute limit. From commit f978ecb the vco bench runs 12 ns in place of 20 ns, as `doc/vco.md` explains. In that commit's CI the vco bench took 802 CPU s over its 20 points against 1362 CPU s before, and the faults 762 s against 1139 s. Its spec check still took 1345 s, because probe runs on the machine's other cores slowed the other benches, whose runs took up to twice their usual time. On an otherwise idle machine the CI of commit af25a66 took 2623 s, with the spec check at 1148 s and the faults at 725 s. At commit 272adba the build took about 12 minutes, with `amblo size pfd` and `amblo size div`, and the spec check then ran for 1143 s. At commit 9564792 the spec check ran for 1945 s and the faults for 1270 s on two cores, against 1288 s and 819 s at commit 02c1572, because the pfdcp bench and its fault joined the sign-off and the pump grew from 195 to 239 extracted devices. The PFD bench adds about 10 CPU s a point. From commit 9564792 the pfdcp bench runs in the sign-off at 40 to 86 CPU s a point on the extracted cells, 56 s on average in probe runs of a deck with the same settings, and the fault dumps_to_rails runs it again at all 20 points. The div bench costs about 5 CPU minutes a point and runs outside CI. The div_vco and div_restart benches run in the sign-off and stop on a count of fb edges. In a probe run outside the repository, in the working tree after commit 472fbf9, the present divider behind a wrapper that gives it the new ports ran div_vco to its 120 ns bound in 77 CPU s at ss_hot, 1.08 V, 125 °C. At commit 5f5bad6 its spec check ran for 1282 s and its faults for 1001 s on two cores. Up to commit 79a2d9a the vco bench ran eight extracted VCOs for 20 ns at each of 20 points, about 68 CPU s a point, and the vco_load_off_band fault reruns it at all 20 points one after another. At commit 150dda1 the spec check ran for 637 s. Its runs of the extracted charge pump take about 4 s each, half of it loading the kit's models. The gm/ID tables added about 80 s at commit a078896. At commit 150dda1 the loop command, the filter's layout and its fault added about 70 s more, and the faults took 81 s in all.
+Most of it is the sign-off. At commit 79a2d9a the spec check ran for 1429 s and the faults for 1139 s, and the vco bench was half of the spec check's CPU time. The same work took from 2612 s to 3295 s over these runs, which left as little as 5 minutes to the 60-minute limit. From commit f978ecb the vco bench runs 12 ns in place of 20 ns, as `doc/vco.md` explains. In that commit's CI the vco bench took 802 CPU s over its 20 points against 1362 CPU s before, and the faults 762 s against 1139 s. Its spec check still took 1345 s, because probe runs on the machine's other cores slowed the other benches, whose runs took up to twice their usual time. On an otherwise idle machine the CI of commit af25a66 took 2623 s, with the spec check at 1148 s and the faults at 725 s. At commit 272adba the build took about 12 minutes, with `amblo size pfd` and `amblo size div`, and the spec check then ran for 1143 s. At commit 9564792 the spec check ran for 1945 s and the faults for 1270 s on two cores, against 1288 s and 819 s at commit 02c1572, because the pfdcp bench and its fault joined the sign-off and the pump grew from 195 to 239 extracted devices. The PFD bench adds about 10 CPU s a point. From commit 9564792 the pfdcp bench runs in the sign-off at 40 to 86 CPU s a point on the extracted cells, 56 s on average in probe runs of a deck with the same settings, and the fault dumps_to_rails runs it again at all 20 points. The div and div_vco benches run outside CI, from `signoff/bench.toml`. The div bench costs about 5 CPU minutes a point. The div_restart bench runs in the sign-off at the five corners, about 68 CPU s a run, and it and div_vco stop on a count of fb edges, as `doc/div.md` gives. At commit 5f5bad6 its spec check ran for 1282 s and its faults for 1001 s on two cores. Up to commit 79a2d9a the vco bench ran eight extracted VCOs for 20 ns at each of 20 points, about 68 CPU s a point, and the vco_load_off_band fault reruns it at all 20 points one after another. At commit 150dda1 the spec check ran for 637 s. Its runs of the extracted charge pump take about 4 s each, half of it loading the kit's models. The gm/ID tables added about 80 s at commit a078896. At commit 150dda1 the loop command, the filter's layout and its fault added about 70 s more, and the faults took 81 s in all.
 
 ## Sign-off
 

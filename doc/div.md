@@ -35,7 +35,7 @@ The check runs on the schematic without wiring. The scales start at 2 because, i
 
 `benches/div.sp` drives the extracted divider from a differential source that steps from 2.5 GHz through 3.0 to 8.0 GHz in 0.5 GHz steps and then 9.0 GHz, each step held for ten fb periods with its phase continuous. `benches/div_steps.tcl` writes it. `benches/div_post.tcl` counts the input's rising edges in each fb period, edge by edge, leaves out the first period of each step, and prints f_max_ghz, the last step whose eight or more periods all hold 25 before the first step that fails, and idd_ma, the supply current over the 2.5 GHz step.
 
-`benches/div_vco.sp` joins the extracted VCO, with vctrl tied to vdd, to the extracted divider, whose controls are tied for 25. An ideal edge counter in the bench, a shift register of XSPICE flip-flops clocked by fb at mid-supply, stops the run 0.2 ns after fb's ninth rising edge, and a 120 ns bound stops a run whose divider gives fewer. `benches/div_vco_post.tcl` counts out_p's edges in every fb period after the first fb edge and prints ratio_ok, 1 when each of the periods holds 25, and f_vco_ghz, the VCO's frequency over the last half of the run. Fewer than eight periods fail the post script, so a divider that stops or counts far too many cycles fails the row rather than reading 0.
+`benches/div_vco.sp` joins the extracted VCO, with vctrl tied to vdd, to the extracted divider. An ideal edge counter in the bench, a shift register of XSPICE flip-flops clocked by fb at mid-supply, stops the run 0.2 ns after fb's ninth rising edge, and a 120 ns bound stops a run whose divider gives fewer. `benches/div_vco_post.tcl` counts out_p's edges in every fb period after the first fb edge and prints ratio_ok, 1 when each of the periods holds 25, and f_vco_ghz, the VCO's frequency over the last half of the run. Fewer than eight periods fail the post script, so a divider that stops or counts far too many cycles fails the row rather than reading 0.
 
 `benches/div_restart.sp` is the same bench with vctrl at 0 V. Its counter stops the run at fb's third rising edge, and its bound is 250 ns. `benches/div_restart_post.tcl` prints the same figures over at least two periods.
 
@@ -44,7 +44,19 @@ The check runs on the schematic without wiring. The scales start at 2 because, i
 | div_vco | vdd | fb's ninth rising edge | 120 ns | at least 8 | div_runaway, 20 points |
 | div_restart | 0 V | fb's third rising edge | 250 ns | at least 2 | div_restart, five corners |
 
-The counter holds XSPICE devices, for which ngspice lowers trtol to 1 for the whole circuit. Both decks set xtrtol to 7, its default, so that the cells take the same time steps as in a deck without them. In probe runs outside the repository, in the working tree after commit 472fbf9, with the extracted VCO and an ideal divide-by-25 in place of the divider, the div_vco run stopped at 28 to 66 ns over the 20 points, and the div_restart run at 49 to 89 ns over the five corners, where the VCO ran at 0.55 to 0.97 GHz. With the present divider behind a wrapper that gives it the new ports, one run took 77 CPU s to the 120 ns bound at ss_hot, 1.08 V, 125 °C, and the restart run took 59 CPU s there. Both benches run in the sign-off from `signoff/pll.toml`.
+The counter holds XSPICE devices, for which ngspice lowers trtol to 1 for the whole circuit. Both decks set xtrtol to 7, its default, so that the cells take the same time steps as in a deck without them. In probe runs outside the repository, in the working tree after commit 472fbf9, with the extracted VCO and an ideal divide-by-25 in place of the divider, the div_vco run stopped at 28 to 66 ns over the 20 points, and the div_restart run at 49 to 89 ns over the five corners.
+
+div_restart runs in the sign-off from `signoff/pll.toml`, for the own row div_restart. `signoff sim signoff/bench.toml div_restart`, in the working tree after commit f707066 with the same deck, gave these figures on the extracted cells. The five runs took 339 CPU s, 68 s a run.
+
+| corner | ratio_ok | the VCO at vctrl = 0 V | run stopped at |
+|---|---|---|---|
+| tt | 1 | 0.723 GHz | 84.2 ns |
+| ss_hot | 1 | 0.546 GHz | 112.7 ns |
+| ff_cold | 1 | 0.967 GHz | 62.1 ns |
+| sf_cold | 1 | 0.587 GHz | 104.8 ns |
+| fs_hot | 1 | 0.831 GHz | 72.5 ns |
+
+div_vco runs from `signoff/bench.toml`, outside CI, because the present divider fails it. `signoff sim signoff/bench.toml div_vco --corner tt` in the same working tree gave ratio_ok = 0 with the VCO at 5.026 GHz, 60 counts in every period, and stopped at fb's ninth edge at 103.5 ns after 101 CPU s.
 
 The sweep simulates 678 ns of the extracted divider, about 5 CPU minutes a point, and CI's 60 minutes on two cores cannot hold it at 20 points. It runs from `signoff/bench.toml` with `signoff sim`, at the points below.
 
@@ -97,6 +109,43 @@ The extracted VCO reaches 5.03 GHz at vctrl = vdd at this point, and the extract
 
 A layout with every device wider than 4 µm folded into fingers, tried in the working tree of commit 237aa40, shrank the cell from 2,236 µm² to 1,835 µm² but not its wiring. The tiers grew longer as they grew lower, the first counter's clock carried 46 fF of extracted wiring against 41 fF, and the same probe deck on the extracted cell found the same steps as before: at ss_hot, 1.08 V, 125 °C it failed at 2.75 GHz, at tt, 1.2 V, 27 °C it passed 4.0 GHz and failed at 4.5 GHz, and at ff_cold, 1.32 V, -40 °C it passed 6.5 GHz and failed at 7.0 GHz. The folding was dropped. These runs leave two routes. The first counter can be built in current-mode logic, which costs a bias and part of the power plan. Or the VCO's top frequency can be clamped, but that alone does not close the slow point, where the divider fails at 3.0 GHz and the VCO reaches 3.15 GHz.
 
+## Route study
+
+The runaway needs a first stage that outruns the ring's top, with `amblo size div` asking for 1.2 times the VCO's predicted top (3.71 GHz at ss_hot, 1.08 V, 125 °C, 5.83 GHz at tt and 8.60 GHz at ff_cold, 1.32 V, -40 °C). Two routes were probed on schematic netlists with 5 fF on every internal node, at those three points, each corner with its own supply, temperature and resistor and MIM corners. The decks and their results lie outside the repository. None of these runs holds wiring from a layout.
+
+### A 2/3 cell behind a capped VCO
+
+This route puts a TSPC 2/3 cell first and caps the VCO's feed at a multiple of ibias, so that the top stays within the cell's reach. The cell is two TSPC flip-flops with a NAND in each input stage, driven through two inverters from a square source with 20 ps edges. It counts correctly at 0.3 GHz with a rail-to-rail sine at ss and tt. The cap was an ideal clamp at the feed PMOS's source, on copies of the VCO's schematic netlist with the vco bench's inverter load on each output.
+
+| cell, divide by 3 | ss | tt | ff | current with its buffer at tt, 2.5 GHz |
+|---|---|---|---|---|
+| NMOS 2 µm, PMOS 4 µm | 2.75 GHz | 4.50 GHz | 7.00 GHz | 0.57 mA |
+| NMOS 4 µm, PMOS 8 µm | 3.25 GHz | 5.25 GHz | 8.00 GHz | 1.03 mA |
+
+| VCO at | ss | tt | ff |
+|---|---|---|---|
+| vctrl = 0.9 V, no cap | 3.225 GHz | 4.884 GHz | 6.835 GHz |
+| vctrl = vdd, no cap | 3.316 GHz | 5.195 GHz | 7.636 GHz |
+| vctrl = 0.9 V, cap of 150 times ibias | 3.152 GHz | 3.723 GHz | 4.279 GHz |
+| vctrl = vdd, cap of 150 times ibias | 3.167 GHz | 3.724 GHz | 4.280 GHz |
+
+A cap of 150 times ibias is the least that keeps f(0.9 V) at ss over 3.08 GHz, and with it the top is 3.17 GHz there, while the wider cell follows only 3.25 GHz, 2.71 GHz after the 1.2 margin. The top can't fall below f(0.9 V), so no cap closes the slow point. The cap does bring the fast point's top from 7.64 GHz to 4.28 GHz, within the wider cell's reach. The cap was not run as a real device, such as a series PMOS in the feed with its headroom at 1.08 V, nor at the other 17 points.
+
+### A four-phase ring at the VCO's rate
+
+This route divides at the VCO's rate by four with four phases, one VCO period apart, and steps a selector back one phase once per request, which shortens that quarter period by one VCO period. A counter at the quarter rate counts P quarter periods and asks for S steps, so N = 4 P - S. A TSPC toggle followed by a second divide by two on the toggle's two edges was tried first. At tt and 6 GHz the toggle's output rose 116 ps after the clock's edge and fell 20 ps after the next, so its two edges were not one VCO period apart and the second stage failed. Four TSPC flip-flops in a ring on the VCO's clock, circulating 1100, give the four phases from one clock edge each, and were probed next at 1.5 times the flip-flop's unit widths.
+
+| ring's clock | ss | tt | ff |
+|---|---|---|---|
+| ideal, 15 ps edges, half duty | 3.75 GHz | 6.0 GHz | 9.0 GHz |
+| in_p through a NAND with en and one inverter | 3.0 GHz | 4.5 GHz | 7.5 GHz |
+
+Each figure is the last frequency, in steps of 0.25 to 1 GHz, at which the ring ran at a quarter of its clock, with every lower step passing. At tt and 6 GHz the ideal clock failed with 40 ps edges or with 59 % of the period high, and passed with 41 % high. The flip-flop needs a sharp clock whose low half is at least half the period. The en-gated driver, a NAND and one inverter, gave edges of 40 to 50 ps at the two sizes whose waveforms were read, a NAND of P 8 µm and N 10 µm with an inverter of P 20 µm and N 12 µm, and a NAND of P 12 µm and N 16 µm with an inverter of P 32 µm and N 16 µm. The whole divider at this stage, 232 devices with the selector and a twisted-ring counter whose taps set P from 4 to 8 and whose three step inputs set S, divided by 25 in every period at tt and 2.5 GHz, and drew 1.26 mA and 1.53 mA at the two sizes run there.
+
+### Choice
+
+The four-phase ring is the route. With an ideal clock it reaches 1.2 times the VCO's top at all three points, and its open problem is the clock driver, while the capped 2/3 cell can't pass the slow point for any cap. The ring's clock driver, its current against the 1.0 mA share and its layout are the work still to do, so the TSPC divide-by-five below remains the built cell.
+
 ## Known issues
 
-The divider does not follow the VCO at vctrl = vdd at any of the three points, and the pending row amblo:cell:div says so. The rows div_runaway and div_restart are written for the rebuilt divider with tap and step controls, and stand on the pending list until it is laid out. The likelier routes are a compact layout of the first counter, with local wiring in Metal1 and Metal2 in place of the tiers' tracks, or a VCO whose top frequency is clamped nearer the band. The divider draws 1.54 mA at tt, 2.4 % over its share of the power plan. The div bench is not run by signoff at every corner and at both supply and temperature ends, only at the three points above.
+The divider does not follow the VCO at vctrl = vdd at any of the three points, and the pending row amblo:cell:div says so. The route study above chose a four-phase ring at the VCO's rate, whose clock driver does not yet reach 1.2 times the VCO's top, so the row div_runaway is not written and stands on the pending list. The row div_restart holds the present divider. The divider draws 1.54 mA at tt, over its share of 1.0 mA in the power plan. The div and div_vco benches run outside CI, at the points that this datasheet names.
