@@ -44,8 +44,8 @@ proc waves {bench name} {
 
 # Run a bench's post script on a folder
 proc post {bench folder {vdd 1.2}} {
-    puts "divbench: running ${bench}_post.tcl on [file tail $folder]"
-    set status [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=$vdd $::tclsh [file join $::root benches ${bench}_post.tcl] 2>@1} output]
+    puts "divbench: running div_count_post.tcl $bench on [file tail $folder]"
+    set status [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=$vdd $::tclsh [file join $::root benches div_count_post.tcl] $bench 2>@1} output]
     return [list $status [regsub {\nchild process exited abnormally$} $output ""]]
 }
 
@@ -170,6 +170,18 @@ foreach bench {div_vco div_restart} {
         list $status $output
     } -match glob -result "1 {*$bench post: $bench bench: * names 'time v(out_p)', expected 'time v(out_p) v(fb)'}"
 }
+
+# The post script's argument
+puts "divbench.test: the post script's bench argument"
+test divbench-post-unknown {a bench that the post script does not count fails} -body {
+    lassign [post div [waves div_vco good]] status output
+    list $status $output
+} -match glob -result {1 {div count post: give one bench of div_vco or div_restart, not 'div'}}
+
+test divbench-post-none {a post script run without a bench fails} -body {
+    set status [catch {exec env SIGNOFF_DIR=[waves div_vco good] SIGNOFF_VDD=1.2 $::tclsh [file join $::root benches div_count_post.tcl] 2>@1} output]
+    list $status [regsub {\nchild process exited abnormally$} $output ""]
+} -result {1 {div count post: give one bench of div_vco or div_restart, not ''}}
 
 # Bench decks
 puts "divbench.test: the bench decks"

@@ -35,9 +35,9 @@ The check runs on the schematic without wiring. The scales start at 2 because, i
 
 `benches/div.sp` drives the extracted divider from a differential source that steps from 2.5 GHz through 3.0 to 8.0 GHz in 0.5 GHz steps and then 9.0 GHz, each step held for ten fb periods with its phase continuous. `benches/div_steps.tcl` writes it. `benches/div_post.tcl` counts the input's rising edges in each fb period, edge by edge, leaves out the first period of each step, and prints f_max_ghz, the last step whose eight or more periods all hold 25 before the first step that fails, and idd_ma, the supply current over the 2.5 GHz step.
 
-`benches/div_vco.sp` joins the extracted VCO, with vctrl tied to vdd, to the extracted divider. An ideal edge counter in the bench, a shift register of XSPICE flip-flops clocked by fb at mid-supply, stops the run 0.2 ns after fb's ninth rising edge, and a 120 ns bound stops a run whose divider gives fewer. `benches/div_vco_post.tcl` counts out_p's edges in every fb period after the first fb edge and prints ratio_ok, 1 when each of the periods holds 25, and f_vco_ghz, the VCO's frequency over the last half of the run. Fewer than eight periods fail the post script, so a divider that stops or counts far too many cycles fails the row rather than reading 0.
+`benches/div_vco.sp` joins the extracted VCO, with vctrl tied to vdd, to the extracted divider. An ideal edge counter in the bench, a shift register of XSPICE flip-flops clocked by fb at mid-supply, stops the run 0.2 ns after fb's ninth rising edge, and a 120 ns bound stops a run whose divider gives fewer. `benches/div_count_post.tcl div_vco` counts out_p's edges in every fb period after the first fb edge and prints ratio_ok, 1 when each of the periods holds 25, and f_vco_ghz, the VCO's frequency over the last half of the run. Fewer than eight periods fail the post script, so a divider that stops or counts far too many cycles fails the row rather than reading 0.
 
-`benches/div_restart.sp` is the same bench with vctrl at 0 V. Its counter stops the run at fb's third rising edge, and its bound is 250 ns. `benches/div_restart_post.tcl` prints the same figures over at least two periods.
+`benches/div_restart.sp` is the same bench with vctrl at 0 V. Its counter stops the run at fb's third rising edge, and its bound is 250 ns. `benches/div_count_post.tcl div_restart` prints the same figures over at least two periods.
 
 | bench | vctrl | stops at | bound | periods counted | row |
 |---|---|---|---|---|---|
