@@ -111,7 +111,7 @@ A layout with every device wider than 4 µm folded into fingers, tried in the wo
 
 ## Route study
 
-The runaway needs a first stage that outruns the ring's top, with `amblo size div` asking for 1.2 times the VCO's predicted top (3.71 GHz at ss_hot, 1.08 V, 125 °C, 5.83 GHz at tt and 8.60 GHz at ff_cold, 1.32 V, -40 °C). Two routes were probed on schematic netlists with 5 fF on every internal node, at those three points, each corner with its own supply, temperature and resistor and MIM corners. The decks and their results lie outside the repository. None of these runs holds wiring from a layout.
+The runaway needs a first stage that outruns the ring's top, with `amblo size div` asking for 1.2 times the VCO's predicted top (3.71 GHz at ss_hot, 1.08 V, 125 °C, 5.83 GHz at tt and 8.60 GHz at ff_cold, 1.32 V, -40 °C). Two routes were probed on schematic netlists with 5 fF on every internal node, at those three points, ss at 1.08 V and 125 °C, tt at 1.2 V and 27 °C and ff at 1.32 V and -40 °C, with each corner's MOS models and, where a deck held those devices, its resistor and MIM corners. The decks and their results lie outside the repository. None of these runs holds wiring from a layout.
 
 ### A 2/3 cell behind a capped VCO
 
@@ -144,7 +144,7 @@ Each figure is the last frequency, in steps of 0.25 to 1 GHz, at which the ring 
 
 ### Choice
 
-The four-phase ring is the route. With an ideal clock it reaches 1.2 times the VCO's top at all three points, and its open problem is the clock driver, while the capped 2/3 cell can't pass the slow point for any cap. The ring's clock driver, its current against the 1.0 mA share and its layout are the work still to do, so the TSPC divide-by-five below remains the built cell.
+The four-phase ring is the route. With an ideal clock it reaches 1.2 times the VCO's top at all three points, and its open problem is the clock driver, while the capped 2/3 cell can't pass the slow point for any cap. The selector's request must also settle within two VCO periods of quarter's falling edge, less the selector's own delay, and in a probe run outside the repository on a first layout of the 232-device cell it took 0.74 ns against 0.65 ns at tt and 2.5 GHz, so the selector stepped twice. The ring's clock driver, the request's timing, the current against the 1.0 mA share and the layout are the work still to do, so the TSPC divide-by-five above remains the built cell.
 
 ## Known issues
 
