@@ -436,7 +436,7 @@ The divider `div` divides by 25 as two divide-by-five counters of three flip-flo
 | en | input | high runs the counters; low resets them |
 | fb | output | the divided clock |
 
-The extracted divider does not yet follow the VCO at vctrl = vdd, so the runaway row is not written and `signoff/pending` says so. It counts 25 with the VCO at vctrl = 0 V at the five corners, which the own row div_restart holds. `doc/div.md` gives its highest input frequency at three points against the VCO's, and the study of the two routes to a divider that follows the VCO's top.
+The extracted divider does not yet follow the VCO at vctrl = vdd, so the runaway row is not written and `signoff/pending` says so. It counts 25 with the VCO at vctrl = 0 V at the five corners, which the own row div_restart holds. `doc/div.md` gives its highest input frequency at three points against the VCO's, and the study of the two routes to a divider that follows the VCO's top. The schematic study of the four-phase route, with its cell and run script, is in `doc/probes/four_phase/`, outside the sign-off.
 
 ## CI time
 

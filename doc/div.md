@@ -142,10 +142,25 @@ This route divides at the VCO's rate by four with four phases, one VCO period ap
 
 Each figure is the last frequency, in steps of 0.25 to 1 GHz, at which the ring ran at a quarter of its clock, with every lower step passing. At tt and 6 GHz the ideal clock failed with 40 ps edges or with 59 % of the period high, and passed with 41 % high. The flip-flop needs a sharp clock whose low half is at least half the period. The en-gated driver, a NAND and one inverter, gave edges of 40 to 50 ps at the two sizes whose waveforms were read, a NAND of P 8 µm and N 10 µm with an inverter of P 20 µm and N 12 µm, and a NAND of P 12 µm and N 16 µm with an inverter of P 32 µm and N 16 µm. The whole divider at this stage, 232 devices with the selector and a twisted-ring counter whose taps set P from 4 to 8 and whose three step inputs set S, divided by 25 in every period at tt and 2.5 GHz, and drew 1.26 mA and 1.53 mA at the two sizes run there.
 
+### A selector that reads each request once
+
+The selector of the 232-device cell read each request at two instants, so a late request stepped it twice. A study cell in `doc/probes/four_phase/` changes the rule. Pick j, which holds select j, is clocked by the rising edge of phase j-1 and takes select j = (select j+1 and request) or (select j and not select j-1). A request read at quarter's falling edge sets the pick of the phase a VCO period earlier while both phases are low, and the old pick clears itself a VCO period later, once it sees the new one set. A flip-flop clocks the counter's decoded request out at quarter's rising edge, so that it settles early in the high half. The study cell has the rebuilt divider's ports, holds both clocks low while en is low, and has 238 to 270 devices with its three first stages.
+
+Runs of `doc/probes/four_phase/probe.tcl` on the schematic with 5 fF on every internal net, in the working tree after commit 1bca386, gave these figures. Its README lists every run.
+
+| first stage | tt, 2.5 GHz | current at tt, 2.5 GHz | first stage divides by four up to |
+|---|---|---|---|
+| two flip-flops with an inverter in their loop | 25 in each of 3 periods | 1.35 mA | ss 3.0 GHz, failing at tt 5.0 and ff 8.0 GHz |
+| a toggle, a retiming latch and a master-slave pair | 25 in each of 3 periods | 1.47 mA | failing at ss 3.0, tt 5.0 and ff 8.0 GHz |
+| four flip-flops in a ring | 25 in each of 3 periods | 1.64 mA | failing at ss 3.0, tt 5.0 and ff 8.0 GHz |
+| the ring with a clock driver about three times wider | not run | not run | ss 3.0, tt 5.0 and ff 8.0 GHz, failing one step above |
+
+The selector counts 25 with each first stage at the locked frequency. No first stage reaches 1.2 times the VCO's predicted top (3.71, 5.83 and 8.60 GHz), the selector and counter at unit widths also fail near 3 GHz at ss and 5 GHz at tt, and every variant draws more than 1.0 mA at tt, 2.5 GHz.
+
 ### Choice
 
-The four-phase ring is the route. With an ideal clock it reaches 1.2 times the VCO's top at all three points, and its open problem is the clock driver, while the capped 2/3 cell can't pass the slow point for any cap. The selector's request must also settle within two VCO periods of quarter's falling edge, less the selector's own delay, and in a probe run outside the repository on a first layout of the 232-device cell it took 0.74 ns against 0.65 ns at tt and 2.5 GHz, so the selector stepped twice. The ring's clock driver, the request's timing, the current against the 1.0 mA share and the layout are the work still to do, so the TSPC divide-by-five above remains the built cell.
+The four-phase route stays the choice. With an ideal clock a ring of four flip-flops reached 1.2 times the VCO's top at all three points, while the capped 2/3 cell can't pass the slow point for any cap. The selector that reads each request once is built so that a late request can't step it twice, though it has not run on a layout. The open work is a first stage and clock driver that reach 3.71, 5.83 and 8.60 GHz on the wired schematic within the current, and a faster quarter-rate selector and counter, so the TSPC divide-by-five above remains the built cell.
 
 ## Known issues
 
-The divider does not follow the VCO at vctrl = vdd at any of the three points, and the pending row amblo:cell:div says so. The route study above chose a four-phase ring at the VCO's rate, whose clock driver does not yet reach 1.2 times the VCO's top, so the row div_runaway is not written and stands on the pending list. The row div_restart holds the present divider. The divider draws 1.54 mA at tt, over its share of 1.0 mA in the power plan. The div and div_vco benches run outside CI, at the points that this datasheet names.
+The divider does not follow the VCO at vctrl = vdd at any of the three points, and the pending row amblo:cell:div says so. The route study above chose the four-phase route, whose first stage, clock driver and quarter-rate logic do not yet reach 1.2 times the VCO's top on the schematic, so the row div_runaway is not written and stands on the pending list. The row div_restart holds the present divider. The divider draws 1.54 mA at tt, over its share of 1.0 mA in the power plan. The div and div_vco benches run outside CI, at the points that this datasheet names.

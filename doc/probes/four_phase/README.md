@@ -1,0 +1,58 @@
+# Four-phase divider study
+
+This folder holds a schematic study of the four-phase route for the divider. It is not a cell of the sign-off library, and no bench or row of `signoff/pll.toml` reads it. `cell.tcl` writes the study cell's devices and sizes, and `probe.tcl` runs one point.
+
+## The cell
+
+The study cell divides by N = 4 P - S and has the ports that the rebuilt divider needs: vdd, vss, in_p, in_n, en, fb, tap2 to tap4 and step1 to step3. in_p and in_n each pass a NAND with en and an inverter, so that both inputs see the same load and both clocks rest low while en is low. A first stage on the VCO's clock gives four phases, phase0 to phase3, each a VCO period after the one before.
+
+The selector passes one phase to quarter through a NAND tree. Its four pick flip-flops hold the one-hot select, and pick j is clocked by the rising edge of phase j-1, which is the falling edge of phase j+1. Each pick takes select j = (select j+1 and request) or (select j and not select j-1). A request read at quarter's falling edge therefore sets the pick of the phase a VCO period earlier while both phases are low, and the old pick clears itself a VCO period later, once it sees the new one set. Only one flip-flop reads the request for each step, so the request's timing no longer has to match two sampling instants. A step shortens that quarter period by one VCO period.
+
+A twisted-ring counter on quarter counts P quarter periods, 4 with tap2 alone, 5 with tap2 and tap3, 6 with tap3, 7 with tap3 and tap4, and 8 with tap4. It asks for a step in up to three of them, set by step1 to step3, and the asker flip-flop clocks the decoded request out at quarter's rising edge, so that it settles early in the high half. 25 = 4 x 7 - 3 ties tap3, tap4 and the three steps high.
+
+| first stage | what it is |
+|---|---|
+| twisted | two flip-flops on the clock with an inverter in their loop |
+| retime | a toggle on the clock, a dynamic latch open while the clock is low, which retimes the half-rate signal to the clock's falling edges, and a static master-slave pair on that signal |
+| ring | four flip-flops on the clock in a ring that circulates two ones and two zeros |
+
+All flip-flops are the project's true single-phase flip-flop, with the reset that each needs. The toggle, the ring and the counter have clocks that en holds low, so an NMOS or PMOS on the output is their reset. The picks' clocks are phases, two of which rest high, so their resets also set the latch node and the precharged node.
+
+## Running it
+
+You run one point from the repository's root:
+
+    tclsh doc/probes/four_phase/probe.tcl FOLDER FRONT POINT GHZ [KNOBS] [WIRING_FF] [PERIODS]
+
+The run goes in `.run/study/NAME` beside FOLDER, where NAME is FOLDER's last part. POINT is ss (ss_hot, 1.08 V, 125 °C), tt (1.2 V, 27 °C) or ff (ff_cold, 1.32 V, -40 °C). The source is an ideal differential rail-to-rail sine through tanh, and every internal net carries 5 fF unless WIRING_FF says otherwise. The run lasts three fb periods after the first. It prints the in_p cycles in each fb period, those in each period of phase0 after 2.5 ns, and the mean supply current after 3 ns. KNOBS changes sizes by name, as the `knobs` variable of `cell.tcl` lists them.
+
+## Results
+
+These are the runs of `probe.tcl` at the default sizes (first-stage flip-flops at 1.5 times the unit widths, the rest at unit widths, clock NAND P 6 µm and N 6 µm, clock inverter P 16 µm and N 8 µm), one ngspice run on one core each, in the working tree after commit 1bca386. An empty fb list means that the run ended with fewer than two fb edges. The script's run folder changed after these runs, and three of them, the ring at tt 2.5 GHz, the twisted ring at ss 3.0 GHz and the ring with the wide clock driver at tt 5.0 GHz, were repeated with the final script and gave the same figures.
+
+| first stage | point, GHz | fb periods | phase0 periods | current, mA |
+|---|---|---|---|---|
+| twisted | tt, 2.5 | 25 25 25 | 4 | 1.349 |
+| twisted | ss, 3.0 | none | 4 | 1.296 |
+| twisted | ss, 3.5 | 45 45 | 7 | 1.237 |
+| twisted | tt, 5.0 | none | 5, 6 | 2.201 |
+| twisted | ff, 8.0 | 52 | 5, 6 | 3.830 |
+| retime | tt, 2.5 | 25 25 25 | 4 | 1.471 |
+| retime | ss, 3.0 | 70 | 10 | 1.216 |
+| retime | tt, 5.0 | none | none | 1.886 |
+| retime | ff, 8.0 | none | none | 3.322 |
+| ring | tt, 2.5 | 25 25 25 | 4 | 1.639 |
+| ring | ss, 3.0 | none | 4, 5 | 1.189 |
+| ring | tt, 5.0 | 40 40 | 6 | 2.525 |
+| ring | ff, 8.0 | 38 42 | 6 | 4.498 |
+
+The ring with a clock NAND of P 20 µm and N 20 µm and a clock inverter of P 48 µm and N 24 µm (`"input {20 10} clock {48 24}"`) divided by four in its first stage at ss 3.0, tt 5.0 and ff 8.0 GHz, and failed at ss 3.5, tt 6.0 and ff 9.0 GHz. At ss 3.0, tt 5.0 and ff 8.0 its fb still had fewer than two edges, so the selector and counter at unit widths fail there too. It drew 2.73 mA at ss 3.0 GHz and 5.03 mA at tt 5.0 GHz.
+
+Every first stage counts 25 in each period at tt, 2.5 GHz, so the selector's handover and the counter's request work at the locked frequency. None of them reaches 1.2 times the VCO's predicted top (3.71 GHz at ss, 5.83 GHz at tt and 8.60 GHz at ff), and each draws more than the divider's 1.0 mA at tt, 2.5 GHz.
+
+## What the runs show
+
+- In the twisted ring the inverter in the loop and the phase buffers on its nodes cost the first stage more than the probes of a bare toggle suggested. It divides by four at ss 3.0 GHz and fails at tt 5.0 GHz.
+- The retiming latch must flip within the clock's low half. In earlier runs of the same cell outside this script, with a clock NAND of P 4 µm and N 4 µm and an inverter of P 12 µm and N 6 µm at tt, 5 GHz, the clock was high for about 60 % of the period and the latch node swung only from 0.07 V to 0.86 V.
+- The ring needs a clock driver several times wider than the others, and at that width its current is far over the budget.
+- The quarter-rate selector and counter at unit widths lose their timing near 3 GHz at ss and 5 GHz at tt, as the ring with the wide clock driver shows, so they need wider devices or fewer stages between quarter and the request.
