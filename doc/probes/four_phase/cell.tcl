@@ -7,6 +7,9 @@
 namespace eval ::four_phase {
     variable knobs {
         front 1.5
+        pick 1.0
+        halfrate 1.0
+        halfbuf {2 1}
         logic 1.0
         input {6 3}
         clock {16 8}
@@ -21,20 +24,26 @@ namespace eval ::four_phase {
 
     # The cell divides by N = 4 P - S. A first stage gives four phases of the
     # VCO's clock, phase0 to phase3, each a VCO period after the one before.
-    # A selector passes one of them to quarter through a NAND tree. Its pick
-    # flip-flop j holds select j and is clocked by the rising edge of the
-    # phase before its own, which is the falling edge of the phase after it.
-    # Each pick takes select j = (select j+1 and request) or (select j and not
-    # select j-1), so a request at quarter's falling edge sets the pick of
-    # the phase a VCO period earlier while both phases are low, and the old
-    # pick clears itself a VCO period later once it sees the new one set.
-    # That step shortens the quarter period by one VCO period. A twisted-ring
-    # counter on quarter counts P quarter periods (tap2 alone 4, tap2 and tap3
-    # 5, tap3 6, tap3 and tap4 7, tap4 8) and asks for a step in up to three of
-    # them (step1 to step3), decoded from its state and clocked out by the
-    # asker flip-flop at quarter's rising edge, so that the request settles
-    # early in the high half. 25 = 4 x 7 - 3 ties tap3, tap4 and the three
-    # steps high. en low holds both clocks low and resets every stage.
+    # A selector passes one of them to quarter through a NAND tree and two
+    # inverters. Its pick flip-flop j holds select j and is clocked by the
+    # rising edge of the phase before its own, which is the falling edge of
+    # the phase after it. Each pick takes select j = (select j+1 and request)
+    # or (select j and not select j-1), so a request read at quarter's
+    # falling edge sets the pick of the phase a VCO period earlier while both
+    # phases are low, and the old pick clears itself a VCO period later once
+    # it sees the new one set. The old pick reads "not select j-1" from the
+    # new pick's precharged node, one stage ahead of its output, because the
+    # whole handover must fit in one VCO period. That step shortens the
+    # quarter period by one VCO period.
+    #
+    # A twisted-ring counter on quarter counts P quarter periods (tap2 alone
+    # 4, tap2 and tap3 5, tap3 6, tap3 and tap4 7, tap4 8) and asks for a step
+    # in up to three of them (step1 to step3). The asker flip-flop clocks the
+    # decoded request out at quarter's falling edge, three inverters late, so
+    # that the picks read it a whole quarter period later and the old request
+    # holds past the edge that reads it. 25 = 4 x 7 - 3 ties tap3, tap4 and
+    # the three steps high. en low holds both clocks low and resets every
+    # stage.
     #
     # Each flip-flop is true single-phase and inverting: it latches the
     # complement of d while the clock is low, discharges the precharged y at
@@ -55,7 +64,14 @@ namespace eval ::four_phase {
             [list mp_${name}_pre sg13_lv_pmos [list $y $clock vdd vdd]] \
             [list mn_${name}_x   sg13_lv_nmos [list $y $x m_$name vss]] \
             [list mn_${name}_ck  sg13_lv_nmos [list m_$name $clock vss vss]]]
-        if {$reset eq "output_high"} {
+        if {$reset eq "high_y"} {
+            lappend devices \
+                [list mn_${name}_hold sg13_lv_nmos [list $y enb vss vss]] \
+                [list mp_${name}_y   sg13_lv_pmos [list $output $y vdd vdd]] \
+                [list mp_${name}_rst sg13_lv_pmos [list $output en vdd vdd]] \
+                [list mn_${name}_out sg13_lv_nmos [list $output $clock n_$name vss]] \
+                [list mn_${name}_y   sg13_lv_nmos [list n_$name $y vss vss]]
+        } elseif {$reset eq "output_high"} {
             lappend devices \
                 [list mp_${name}_y   sg13_lv_pmos [list $output $y vdd vdd]] \
                 [list mp_${name}_rst sg13_lv_pmos [list $output en vdd vdd]] \
@@ -144,12 +160,15 @@ namespace eval ::four_phase {
             set next [expr {($index + 1) % 4}]
             set previous [expr {($index + 3) % 4}]
             set devices [concat $devices \
-                [div_gate hand$index [list [list select$next request] [list select$index selectb$previous]] hand$index] \
+                [div_gate hand$index [list [list select$next request] [list select$index y_pick$previous]] hand$index] \
                 [div_flop pick$index phase$previous hand$index select$index [expr {$index == 0 ? "high" : "low"}]] \
-                [div_inverter selectb$index select$index selectb$index] \
                 [div_gate pass$index [list [list select$index phase$index]] passb$index]]
         }
-        return [concat $devices [div_gate quarter {{passb0 passb1 passb2 passb3}} quarter]]
+        return [concat $devices \
+            [div_gate quarter {{passb0 passb1 passb2 passb3}} quartern] \
+            [div_inverter qbuf1 quartern quarterb] \
+            [div_inverter qbuf2 quarterb quarter] \
+            [div_inverter qbuf3 quarter quarterl]]
     }
 
     proc div_counter {} {
@@ -164,7 +183,9 @@ namespace eval ::four_phase {
             [div_inverter countb3 count3 countb3] \
             [div_flop count4 quarter countb3 count4 output] \
             [div_gate ask {{step1 count1 countb2} {step2 countb1 count2} {step3 count2 countb3}} requestb] \
-            [div_flop asker quarter requestb request output] \
+            [div_flop asker quarterl requestb asked low] \
+            [div_inverter askbuf1 asked askedb] \
+            [div_inverter askbuf2 askedb request] \
             [div_inverter output1 count1 fbb] \
             [div_inverter output2 fbb fb]]
     }
@@ -184,6 +205,10 @@ namespace eval ::four_phase {
     # retime: a toggle on clock, a latch open while clock is low and a static
     # master-slave pair on the retimed half-rate signal. ring: four
     # flip-flops on clock in a ring that circulates two ones and two zeros.
+    # dual: two toggles on clock in opposite states, and on each toggle's
+    # rising edges two half-rate toggles in opposite states. Every phase
+    # rises through the same path of the same kind of flip-flop, so the
+    # toggles' unequal rise and fall delays shift all four phases alike.
     proc front {kind} {
         switch -- $kind {
             twisted {
@@ -207,6 +232,19 @@ namespace eval ::four_phase {
                     [div_inverter phase1 masterb phase1] \
                     [div_inverter phase2 slaveb phase2] \
                     [div_inverter phase3 master phase3]]
+            }
+            dual {
+                return [concat \
+                    [div_flop toggle clock half half output] \
+                    [div_flop twin clock twin twin output_high] \
+                    [div_inverter halfbuf1 half halfb] \
+                    [div_inverter halfbuf2 halfb halfd] \
+                    [div_inverter twinbuf1 twin twinb] \
+                    [div_inverter twinbuf2 twinb twind] \
+                    [div_flop quarter0 halfd phase0 phase0 output] \
+                    [div_flop quarter2 halfd phase2 phase2 output_high] \
+                    [div_flop quarter1 twind phase1 phase1 low] \
+                    [div_flop quarter3 twind phase3 phase3 high_y]]
             }
             ring {
                 return [concat \
@@ -256,9 +294,9 @@ namespace eval ::four_phase {
             set name [lindex $entry 0]
             set side [expr {[string index $name 1] eq "p" ? 0 : 1}]
             set group [lindex [split $name _] 1]
-            if {[llength [split $name _]] == 3 && [regexp {^(front|toggle|ring|pick|count|asker)} $group -> part]} {
+            if {[llength [split $name _]] == 3 && [regexp {^(front|toggle|twin|quarter[0-3]|ring|pick|count|asker)} $group -> part]} {
                 set role [role $name]
-                set factor [expr {$part in {front toggle ring} ? $front : $logic}]
+                set factor [expr {$part in {front toggle twin ring} ? $front : ($part eq "pick" ? [dict get $use pick] : ([string match quarter? $part] ? [dict get $use halfrate] : $logic))}]
                 set w [expr {$role eq "reset" ? 1.0 : [dict get $roles $role] * $factor}]
             } else {
                 switch -glob -- $group {
@@ -266,12 +304,17 @@ namespace eval ::four_phase {
                     clock2 - clockn2 { set w [lindex [dict get $use clock] $side] }
                     retime { set w [lindex [dict get $use retime] $side] }
                     retime_out { set w [lindex [dict get $use retimed] $side] }
+                    halfbuf1 - halfbuf2 - twinbuf1 - twinbuf2 { set w [lindex [dict get $use halfbuf] $side] }
                     master - slave - master_out - slave_out - retimer { set w [lindex [dict get $use half] $side] }
                     twisted { set w [expr {[lindex [dict get $use twisted] $side] * $front / 1.5}] }
                     phase* { set w [lindex [dict get $use phase] $side] }
                     quarter { set w [expr {[lindex [dict get $use gate] $side] * ($side ? 2.0 : 1.0) * $logic}] }
                     hand* - pass* - feedback - ask { set w [expr {[lindex [dict get $use gate] $side] * $logic}] }
                     enable - output* { set w [lindex [dict get $use small] $side] }
+                    qbuf1 { set w [expr {[lindex [dict get $use small] $side] * 2}] }
+                    qbuf2 { set w [expr {[lindex [dict get $use small] $side] * 6}] }
+                    qbuf3 - askbuf1 { set w [expr {[lindex [dict get $use small] $side] * 2}] }
+                    askbuf2 { set w [expr {[lindex [dict get $use small] $side] * 4}] }
                     default { set w [expr {[lindex [dict get $use small] $side] * $logic}] }
                 }
             }

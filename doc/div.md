@@ -144,7 +144,7 @@ Each figure is the last frequency, in steps of 0.25 to 1 GHz, at which the ring 
 
 ### A selector that reads each request once
 
-The selector of the 232-device cell read each request at two instants, so a late request stepped it twice. A study cell in `doc/probes/four_phase/` changes the rule. Pick j, which holds select j, is clocked by the rising edge of phase j-1 and takes select j = (select j+1 and request) or (select j and not select j-1). A request read at quarter's falling edge sets the pick of the phase a VCO period earlier while both phases are low, and the old pick clears itself a VCO period later, once it sees the new one set. A flip-flop clocks the counter's decoded request out at quarter's rising edge, so that it settles early in the high half. The study cell has the rebuilt divider's ports, holds both clocks low while en is low, and has 238 to 270 devices with its three first stages.
+The selector of the 232-device cell read each request at two instants, so a late request stepped it twice. A study cell in `doc/probes/four_phase/` changes the rule. Pick j, which holds select j, is clocked by the rising edge of phase j-1 and takes select j = (select j+1 and request) or (select j and not select j-1). A request read at quarter's falling edge sets the pick of the phase a VCO period earlier while both phases are low, and the old pick clears itself a VCO period later, once it sees the new one set. A flip-flop clocks the counter's decoded request out at quarter's rising edge, so that it settles early in the high half. The study cell has the rebuilt divider's ports and holds both clocks low while en is low.
 
 Runs of `doc/probes/four_phase/probe.tcl` on the schematic with 5 fF on every internal net, in the working tree after commit 1bca386, gave these figures. Its README lists every run.
 
@@ -157,9 +157,11 @@ Runs of `doc/probes/four_phase/probe.tcl` on the schematic with 5 fF on every in
 
 The selector counts 25 with each first stage at the locked frequency. No first stage reaches 1.2 times the VCO's predicted top (3.71, 5.83 and 8.60 GHz), the selector and counter at unit widths also fail near 3 GHz at ss and 5 GHz at tt, and every variant draws more than 1.0 mA at tt, 2.5 GHz.
 
+A second selector reads "not select j-1" from the new pick's precharged node, one stage ahead of its output, so that the handover fits in one VCO period, and clocks the request out at quarter's falling edge, so that the picks read it a whole quarter period later. A fourth first stage puts two toggles on the clock in opposite states and two half-rate toggles in opposite states on each toggle's rising edges, so that every phase rises through the same path. With the toggles at 3 times the unit widths, the rest at 2 to 2.5 times and a wider clock driver, this divider counted 25 in every period at ss 3.0, tt 5.0 and ff 8.0 GHz and failed at ss 3.5, tt 6.0 and ff 9.0 GHz, and it drew 3.3 mA at tt, 2.5 GHz (the study's README gives each run). That follows the extracted VCO's top at tt and ff, 5.03 and 7.54 GHz, but not at ss, 3.15 GHz, and it is under 1.2 times the predicted top at all three, at three times the current share. The study cell as it now stands has 252 to 293 devices, depending on its first stage, against about 260 for the whole top cell in the plan's budget.
+
 ### Choice
 
-The four-phase route stays the choice. With an ideal clock a ring of four flip-flops reached 1.2 times the VCO's top at all three points, while the capped 2/3 cell can't pass the slow point for any cap. The selector that reads each request once is built so that a late request can't step it twice, though it has not run on a layout. The open work is a first stage and clock driver that reach 3.71, 5.83 and 8.60 GHz on the wired schematic within the current, and a faster quarter-rate selector and counter, so the TSPC divide-by-five above remains the built cell.
+The four-phase route stays the choice. With an ideal clock a ring of four flip-flops reached 1.2 times the VCO's top at all three points, while the capped 2/3 cell can't pass the slow point for any cap. The selector that reads each request once is built so that a late request can't step it twice, though it has not run on a layout. The open work is a divider that reaches 3.71, 5.83 and 8.60 GHz on the wired schematic within the current share, where the second selector with the dual toggles reaches 3.0, 5.0 and 8.0 GHz at 3.3 mA, so the TSPC divide-by-five above remains the built cell.
 
 ## Known issues
 
