@@ -10,6 +10,7 @@ namespace eval ::four_phase {
         pick 1.0
         halfrate 1.0
         halfbuf {2 1}
+        dummy {}
         logic 1.0
         input {6 3}
         clock {16 8}
@@ -301,7 +302,8 @@ namespace eval ::four_phase {
             } else {
                 switch -glob -- $group {
                     clock1 - clockn1 { set w [expr {[lindex [dict get $use input] $side] * ($side ? 2.0 : 1.0)}] }
-                    clock2 - clockn2 { set w [lindex [dict get $use clock] $side] }
+                    clock2 { set w [lindex [dict get $use clock] $side] }
+                    clockn2 { set w [lindex [dict get $use [expr {[dict get $use dummy] eq "" ? "clock" : "dummy"}]] $side] }
                     retime { set w [lindex [dict get $use retime] $side] }
                     retime_out { set w [lindex [dict get $use retimed] $side] }
                     halfbuf1 - halfbuf2 - twinbuf1 - twinbuf2 { set w [lindex [dict get $use halfbuf] $side] }

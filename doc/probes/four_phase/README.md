@@ -71,6 +71,13 @@ The second selector is the one that `cell.tcl` now writes and the section above 
 
 At the default sizes the dual first stage counts 25 in each of three periods at tt, 2.5 GHz and draws 1.804 mA, and the ring counts 25 there with the second selector and draws 1.751 mA.
 
+Two leaner sets of the same cell trade speed for current. Both give in_n's chain a second inverter of P 2 µm and N 1 µm in place of a copy of the clock inverter (`dummy {2 1}`), so that in_n still sees the same NAND. These runs were made in the working tree after commit 07a4af8, with the cell and script as they now stand.
+
+| sizes | tt, 2.5 GHz | ss, 3.0 GHz | tt, 5.0 GHz | ff, 8.0 GHz |
+|---|---|---|---|---|
+| `"front 3.0 pick 2.0 logic 2.0 halfrate 2.0 halfbuf {6 3} input {10 5} clock {24 12} dummy {2 1}"` | 25 25 25, 2.667 mA | 25 25 25 | 25 25 25 | 25 25 25 25 |
+| `"front 2.5 pick 1.5 logic 1.5 halfrate 1.5 halfbuf {4 2} input {8 4} clock {20 10} dummy {2 1}"` | 25 25 25, 2.184 mA | 25 25 25 | 25 25 25 | 24 24 26 25 |
+
 The whole divider counts 25 up to ss 3.0, tt 5.0 and ff 8.0 GHz. That is above the extracted VCO's top at tt and ff (5.03 and 7.54 GHz with vctrl at vdd), under it at ss (3.15 GHz), and under 1.2 times the predicted top at all three. At ss 3.5 GHz the first stage still divides by four and the selector fails. The current is three times the divider's 1.0 mA share at tt, 2.5 GHz.
 
 ## What the runs show
@@ -79,4 +86,4 @@ The whole divider counts 25 up to ss 3.0, tt 5.0 and ff 8.0 GHz. That is above t
 - The retiming latch must flip within the clock's low half. In earlier runs of the same cell outside this script, with a clock NAND of P 4 µm and N 4 µm and an inverter of P 12 µm and N 6 µm at tt, 5 GHz, the clock was high for about 60 % of the period and the latch node swung only from 0.07 V to 0.86 V.
 - The ring needs a clock driver several times wider than the others, and at that width its current is far over the budget.
 - The first selector at unit widths lost its timing near 3 GHz at ss and 5 GHz at tt, as the ring with the wide clock driver shows. The handover from the new pick to the old one must fit in one VCO period, and the request needs a whole quarter period, which is what the second selector changes.
-- With the second selector, the dual first stage and wide devices the divider follows 3.0, 5.0 and 8.0 GHz at ss, tt and ff, at 3.3 mA at tt, 2.5 GHz. Reaching the slow point and the current share both remain open.
+- With the second selector, the dual first stage and wide devices the divider follows 3.0, 5.0 and 8.0 GHz at ss, tt and ff, at 2.7 to 3.3 mA at tt, 2.5 GHz. Narrowing the devices by a sixth to a quarter brought the current to 2.2 mA and lost ff 8.0 GHz. At tt, 2.5 GHz, halving both clock drivers saved about 0.6 mA and the quarter-rate logic at unit widths about 0.55 mA, the latter at the cost of a miscount. Reaching the slow point and the current share both remain open.
