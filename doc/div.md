@@ -146,7 +146,7 @@ Each figure is the last frequency, in steps of 0.25 to 1 GHz, at which the ring 
 
 The selector of the 232-device cell read each request at two instants, so a late request stepped it twice. A study cell in `doc/probes/four_phase/` changes the rule. Pick j, which holds select j, is clocked by the rising edge of phase j-1 and takes select j = (select j+1 and request) or (select j and not select j-1). A request read at quarter's falling edge sets the pick of the phase a VCO period earlier while both phases are low, and the old pick clears itself a VCO period later, once it sees the new one set. A flip-flop clocks the counter's decoded request out at quarter's rising edge, so that it settles early in the high half. The study cell has the rebuilt divider's ports and holds both clocks low while en is low.
 
-Runs of `doc/probes/four_phase/probe.tcl` on the schematic with 5 fF on every internal net, in the working tree after commit 1bca386, gave these figures. Its README lists every run.
+Runs of `doc/probes/four_phase/probe.tcl` with the cell of commit 9dc8c8d, on the schematic with 5 fF on every internal net, in the working tree after commit 1bca386, gave these figures. Its README lists every run.
 
 | first stage | tt, 2.5 GHz | current at tt, 2.5 GHz | first stage divides by four up to |
 |---|---|---|---|
@@ -161,7 +161,7 @@ A second selector reads "not select j-1" from the new pick's precharged node, on
 
 ### Choice
 
-The four-phase route stays the choice. With an ideal clock a ring of four flip-flops reached 1.2 times the VCO's top at all three points, while the capped 2/3 cell can't pass the slow point for any cap. The selector that reads each request once is built so that a late request can't step it twice, though it has not run on a layout. The open work is a divider that reaches 3.71, 5.83 and 8.60 GHz on the wired schematic within the current share, where the second selector with the dual toggles reaches 3.0, 5.0 and 8.0 GHz at 3.3 mA, so the TSPC divide-by-five above remains the built cell.
+The four-phase route stays the choice. With an ideal clock a ring of four flip-flops reached 1.2 times the VCO's top at all three points, while the capped 2/3 cell can't pass the slow point for any cap. In both selectors only one flip-flop reads the request at each step, though neither has run on a layout, and a request that stays high past a second falling edge of quarter still steps twice. The open work is a divider that reaches 3.71, 5.83 and 8.60 GHz on the wired schematic within the current share, where the second selector with the dual toggles reaches 3.0, 5.0 and 8.0 GHz at 3.3 mA, so the TSPC divide-by-five above remains the built cell.
 
 ## Known issues
 

@@ -19,7 +19,7 @@ A twisted-ring counter on quarter counts P quarter periods, 4 with tap2 alone, 5
 
 In the dual first stage every phase rises through the same path of the same kind of flip-flop, so the toggles' unequal rise and fall delays shift all four phases alike.
 
-All flip-flops are the project's true single-phase flip-flop, with the reset that each needs. The toggle, the ring and the counter have clocks that en holds low, so an NMOS or PMOS on the output is their reset. The picks' clocks are phases, two of which rest high, so their resets also set the latch node and the precharged node.
+All flip-flops are the project's true single-phase flip-flop, with the reset that each needs. The toggles, the ring, the counter and the half-rate toggles on the first toggle have clocks that en holds low, so an NMOS or PMOS on the output is their reset. The picks, whose clocks are phases, the asker and the half-rate toggles on the second toggle may have clocks that rest high, so their resets also set the latch node or the precharged node.
 
 ## Running it
 
@@ -86,4 +86,5 @@ The whole divider counts 25 up to ss 3.0, tt 5.0 and ff 8.0 GHz. That is above t
 - The retiming latch must flip within the clock's low half. In earlier runs of the same cell outside this script, with a clock NAND of P 4 µm and N 4 µm and an inverter of P 12 µm and N 6 µm at tt, 5 GHz, the clock was high for about 60 % of the period and the latch node swung only from 0.07 V to 0.86 V.
 - The ring needs a clock driver several times wider than the others, and at that width its current is far over the budget.
 - The first selector at unit widths lost its timing near 3 GHz at ss and 5 GHz at tt, as the ring with the wide clock driver shows. The handover from the new pick to the old one must fit in one VCO period, and the request needs a whole quarter period, which is what the second selector changes.
-- With the second selector, the dual first stage and wide devices the divider follows 3.0, 5.0 and 8.0 GHz at ss, tt and ff, at 2.7 to 3.3 mA at tt, 2.5 GHz. Narrowing the devices by a sixth to a quarter brought the current to 2.2 mA and lost ff 8.0 GHz. At tt, 2.5 GHz, halving both clock drivers saved about 0.6 mA and the quarter-rate logic at unit widths about 0.55 mA, the latter at the cost of a miscount. Reaching the slow point and the current share both remain open.
+- With the second selector, the dual first stage and wide devices the divider follows 3.0, 5.0 and 8.0 GHz at ss, tt and ff, at 2.7 to 3.3 mA at tt, 2.5 GHz. Narrowing the devices by a sixth to a quarter brought the current to 2.2 mA and lost ff 8.0 GHz. At tt, 2.5 GHz, in runs after commit 07a4af8, halving both clock drivers saved about 0.6 mA and the quarter-rate logic at unit widths about 0.55 mA, the latter at the cost of a miscount. Reaching the slow point and the current share both remain open.
+- The first leaner set counted 24, 26 and 25 at ss 3.5 GHz. In that run quarter rose about 0.39 ns after its phase, more than a VCO period, because its NAND tree and buffer drive the clocks of the counter and the asker, and the request that the asker clocked out at quarter's falling edge reached the picks too late for one step. The request's timing still follows quarter's delay, which changes with the corner.
