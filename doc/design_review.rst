@@ -151,7 +151,7 @@ Findings of the review of the divider, the pump's charge and the top level's bud
      - With the VCO at vctrl = vdd the extracted divider divides by 40 to 95, and at ss_hot, 1.08 V, 125 C it fails at 2.75 GHz.
      - high
      - A first stage that outruns the ring, a toggle with phase switching or a 2/3 cell with a current limit on the VCO's top, held by the own row div_runaway.
-     - Not yet. ``benches/div_vco.sp`` now stops at fb's ninth rising edge and runs from ``signoff/bench.toml``, outside CI. The route study in ``doc/div.md`` chose the four-phase route. A schematic study cell in ``doc/probes/four_phase/``, run with 5 fF on every internal net in the working trees after commits 1bca386 and 9dc8c8d, counts 25 at tt, 2.5 GHz with each of three first stages, and with its second selector and a first stage of two toggles and four half-rate toggles it counts 25 up to ss 3.0, tt 5.0 and ff 8.0 GHz at 3.3 mA at tt, 2.5 GHz, under 1.2 times the VCO's predicted top and over the 1.0 mA share, so amblo:row:div_runaway and amblo:cell:div stay on the pending list.
+     - Not yet. ``benches/div_vco.sp`` now stops at fb's ninth rising edge and runs from ``signoff/bench.toml``, outside CI. The route study in ``doc/div.md`` chose the four-phase route. A schematic study cell in ``doc/probes/four_phase/``, run with 5 fF on every internal net in the working trees after commits 1bca386, 9dc8c8d and 86f1b0d, counts 25 at tt, 2.5 GHz with each of three first stages, and with its later selector, a first stage of two toggles and four half-rate toggles, and the request decoded a quarter period ahead, it counts 25 up to ss 3.5, tt 5.5 and ff 7.5 GHz at 2.7 mA at tt, 2.5 GHz, under 1.2 times the VCO's predicted top and over the 1.0 mA share, so amblo:row:div_runaway and amblo:cell:div stay on the pending list.
    * - 18
      - The pump's charge per pulse depends on vctrl
      - With each dump at the opposite rail, the pfdcp bench gave an offset of 1220 ps at tt and 1.0 to 4.3 ns at 0.9 V over three corners, against 34 ps.

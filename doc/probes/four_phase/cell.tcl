@@ -39,10 +39,13 @@ namespace eval ::four_phase {
     #
     # A twisted-ring counter on quarter counts P quarter periods (tap2 alone
     # 4, tap2 and tap3 5, tap3 6, tap3 and tap4 7, tap4 8) and asks for a step
-    # in up to three of them (step1 to step3). The asker flip-flop clocks the
-    # decoded request out at quarter's falling edge, three inverters late, so
-    # that the picks read it a whole quarter period later and the old request
-    # holds past the edge that reads it. 25 = 4 x 7 - 3 ties tap3, tap4 and
+    # in up to three of them (step1 to step3). The request is decoded from the
+    # counter's state one quarter period ahead, from the next state's inputs,
+    # and the wanter flip-flop clocks it in with the counter, so that it is
+    # ready a flip-flop's delay after quarter's rising edge. The asker
+    # flip-flop clocks it out at quarter's falling edge, three inverters late,
+    # so that the picks read it a whole quarter period later and the old
+    # request holds past the edge that reads it. 25 = 4 x 7 - 3 ties tap3, tap4 and
     # the three steps high. en low holds both clocks low and resets every
     # stage.
     #
@@ -183,8 +186,10 @@ namespace eval ::four_phase {
             [div_flop count3 quarter countb2 count3 output] \
             [div_inverter countb3 count3 countb3] \
             [div_flop count4 quarter countb3 count4 output] \
-            [div_gate ask {{step1 count1 countb2} {step2 countb1 count2} {step3 count2 countb3}} requestb] \
-            [div_flop asker quarterl requestb asked low] \
+            [div_gate ask {{step1 feedbackb countb1} {step2 feed count1} {step3 count1 countb2}} wantb] \
+            [div_flop wanter quarter wantb want output] \
+            [div_inverter wanted want wantn] \
+            [div_flop asker quarterl wantn asked low] \
             [div_inverter askbuf1 asked askedb] \
             [div_inverter askbuf2 askedb request] \
             [div_inverter output1 count1 fbb] \
@@ -295,7 +300,7 @@ namespace eval ::four_phase {
             set name [lindex $entry 0]
             set side [expr {[string index $name 1] eq "p" ? 0 : 1}]
             set group [lindex [split $name _] 1]
-            if {[llength [split $name _]] == 3 && [regexp {^(front|toggle|twin|quarter[0-3]|ring|pick|count|asker)} $group -> part]} {
+            if {[llength [split $name _]] == 3 && [regexp {^(front|toggle|twin|quarter[0-3]|ring|pick|count|asker|wanter)} $group -> part]} {
                 set role [role $name]
                 set factor [expr {$part in {front toggle twin ring} ? $front : ($part eq "pick" ? [dict get $use pick] : ([string match quarter? $part] ? [dict get $use halfrate] : $logic))}]
                 set w [expr {$role eq "reset" ? 1.0 : [dict get $roles $role] * $factor}]

@@ -157,11 +157,11 @@ Runs of `doc/probes/four_phase/probe.tcl` with the cell of commit 9dc8c8d, on th
 
 The selector counts 25 with each first stage at the locked frequency. No first stage reaches 1.2 times the VCO's predicted top (3.71, 5.83 and 8.60 GHz), the selector and counter at unit widths also fail near 3 GHz at ss and 5 GHz at tt, and every variant draws more than 1.0 mA at tt, 2.5 GHz.
 
-A second selector reads "not select j-1" from the new pick's precharged node, one stage ahead of its output, so that the handover fits in one VCO period, and clocks the request out at quarter's falling edge, so that the picks read it a whole quarter period later. A fourth first stage puts two toggles on the clock in opposite states and two half-rate toggles in opposite states on each toggle's rising edges, so that every phase rises through the same path. With the toggles at 3 times the unit widths, the rest at 2 to 2.5 times and a wider clock driver, this divider counted 25 in every period at ss 3.0, tt 5.0 and ff 8.0 GHz and failed at ss 3.5, tt 6.0 and ff 9.0 GHz, and it drew 3.3 mA at tt, 2.5 GHz (the study's README gives each run). That follows the extracted VCO's top at tt and ff, 5.03 and 7.54 GHz, but not at ss, 3.15 GHz, and it is under 1.2 times the predicted top at all three, at three times the current share. The study cell as it now stands has 252 to 293 devices, depending on its first stage, against about 260 for the whole top cell in the plan's budget.
+A second selector reads "not select j-1" from the new pick's precharged node, one stage ahead of its output, so that the handover fits in one VCO period, and clocks the request out at quarter's falling edge, so that the picks read it a whole quarter period later. A fourth first stage puts two toggles on the clock in opposite states and two half-rate toggles in opposite states on each toggle's rising edges, so that every phase rises through the same path. With the toggles at 3 times the unit widths, the rest at 2 to 2.5 times and a wider clock driver, this divider counted 25 in every period at ss 3.0, tt 5.0 and ff 8.0 GHz and failed at ss 3.5, tt 6.0 and ff 9.0 GHz, and it drew 3.3 mA at tt, 2.5 GHz (the study's README gives each run). That follows the extracted VCO's top at tt and ff, 5.03 and 7.54 GHz, but not at ss, 3.15 GHz, and it is under 1.2 times the predicted top at all three, at three times the current share. Decoding the request a quarter period ahead, from the inputs of the counter's next state, and clocking it in with the counter took the counter's decode out of the request's path. At the leaner sizes of the study's README this divider counted 25 in every period up to ss 3.5, tt 5.5 and ff 7.5 GHz, failed at ss 3.8, tt 6.0 and ff 8.0 GHz, and drew 2.7 mA at tt, 2.5 GHz. That is over the extracted VCO's top at ss and tt (3.15 and 5.03 GHz) and just under it at ff (7.54 GHz). The study cell as it now stands has 264 to 305 devices, depending on its first stage, against about 260 for the whole top cell in the plan's budget.
 
 ### Choice
 
-The four-phase route stays the choice. With an ideal clock a ring of four flip-flops reached 1.2 times the VCO's top at all three points, while the capped 2/3 cell can't pass the slow point for any cap. In both selectors only one flip-flop reads the request at each step, though neither has run on a layout, and a request that stays high past a second falling edge of quarter still steps twice. The open work is a divider that reaches 3.71, 5.83 and 8.60 GHz on the wired schematic within the current share, where the second selector with the dual toggles reaches 3.0, 5.0 and 8.0 GHz at 3.3 mA, so the TSPC divide-by-five above remains the built cell.
+The four-phase route stays the choice. With an ideal clock a ring of four flip-flops reached 1.2 times the VCO's top at all three points, while the capped 2/3 cell can't pass the slow point for any cap. In both selectors only one flip-flop reads the request at each step, though neither has run on a layout, and a request that stays high past a second falling edge of quarter still steps twice. The open work is a divider that reaches 3.71, 5.83 and 8.60 GHz on the wired schematic within the current share, where the study's divider reaches 3.5, 5.5 and 7.5 GHz at 2.7 mA, so the TSPC divide-by-five above remains the built cell.
 
 ## Known issues
 

@@ -8,7 +8,7 @@ The study cell divides by N = 4 P - S and has the ports that the rebuilt divider
 
 The selector passes one phase to quarter through a NAND tree and two inverters. Its four pick flip-flops hold the one-hot select, and pick j is clocked by the rising edge of phase j-1, which is the falling edge of phase j+1. Each pick takes select j = (select j+1 and request) or (select j and not select j-1). A request read at quarter's falling edge therefore sets the pick of the phase a VCO period earlier while both phases are low, and the old pick clears itself a VCO period later, once it sees the new one set. Only one flip-flop reads the request for each step, so the request's timing no longer has to match two sampling instants. The old pick reads "not select j-1" from the new pick's precharged node, one stage ahead of its output, because the whole handover must fit in one VCO period. A step shortens that quarter period by one VCO period.
 
-A twisted-ring counter on quarter counts P quarter periods, 4 with tap2 alone, 5 with tap2 and tap3, 6 with tap3, 7 with tap3 and tap4, and 8 with tap4. It asks for a step in up to three of them, set by step1 to step3. The asker flip-flop clocks the decoded request out at quarter's falling edge, three inverters late, so that the picks read it a whole quarter period later and the old request holds past the edge that reads it. 25 = 4 x 7 - 3 ties tap3, tap4 and the three steps high.
+A twisted-ring counter on quarter counts P quarter periods, 4 with tap2 alone, 5 with tap2 and tap3, 6 with tap3, 7 with tap3 and tap4, and 8 with tap4. It asks for a step in up to three of them, set by step1 to step3. The request is decoded one quarter period ahead, from the inputs of the counter's next state, and the wanter flip-flop clocks it in with the counter, so that it is ready a flip-flop's delay after quarter's rising edge. The asker flip-flop clocks it out at quarter's falling edge, three inverters late, so that the picks read it a whole quarter period later and the old request holds past the edge that reads it. 25 = 4 x 7 - 3 ties tap3, tap4 and the three steps high.
 
 | first stage | what it is |
 |---|---|
@@ -57,7 +57,7 @@ Every first stage counts 25 in each period at tt, 2.5 GHz, so the selector's han
 
 ### Second selector
 
-The second selector is the one that `cell.tcl` now writes and the section above describes. These are runs of this folder's present cell and script, one ngspice run on one core each, in the working tree after commit 9dc8c8d, of the dual first stage with its toggles at 3 times the unit widths, the picks at 2 times, the half-rate toggles at 2 times, the counter and gates at 2.5 times, and a clock NAND of P 12 µm and N 12 µm with an inverter of P 32 µm and N 16 µm (`"front 3.0 pick 2.0 logic 2.5 halfrate 2.0 halfbuf {6 3} input {12 6} clock {32 16}"`).
+The second selector decoded the request from the counter's present state, with no wanter flip-flop, and was otherwise the one that the section above describes. These are runs of the cell of commit 86f1b0d, one ngspice run on one core each, in the working tree after commit 9dc8c8d, of the dual first stage with its toggles at 3 times the unit widths, the picks at 2 times, the half-rate toggles at 2 times, the counter and gates at 2.5 times, and a clock NAND of P 12 µm and N 12 µm with an inverter of P 32 µm and N 16 µm (`"front 3.0 pick 2.0 logic 2.5 halfrate 2.0 halfbuf {6 3} input {12 6} clock {32 16}"`).
 
 | point, GHz | fb periods | phase0 periods | current, mA |
 |---|---|---|---|
@@ -71,7 +71,7 @@ The second selector is the one that `cell.tcl` now writes and the section above 
 
 At the default sizes the dual first stage counts 25 in each of three periods at tt, 2.5 GHz and draws 1.804 mA, and the ring counts 25 there with the second selector and draws 1.751 mA.
 
-Two leaner sets of the same cell trade speed for current. Both give in_n's chain a second inverter of P 2 µm and N 1 µm in place of a copy of the clock inverter (`dummy {2 1}`), so that in_n still sees the same NAND. These runs were made in the working tree after commit 07a4af8, with the cell and script as they now stand.
+Two leaner sets of the same cell trade speed for current. Both give in_n's chain a second inverter of P 2 µm and N 1 µm in place of a copy of the clock inverter (`dummy {2 1}`), so that in_n still sees the same NAND. These runs were made in the working tree after commit 07a4af8, with the cell of commit 86f1b0d.
 
 | sizes | tt, 2.5 GHz | ss, 3.0 GHz | tt, 5.0 GHz | ff, 8.0 GHz |
 |---|---|---|---|---|
@@ -80,6 +80,25 @@ Two leaner sets of the same cell trade speed for current. Both give in_n's chain
 
 The whole divider counts 25 up to ss 3.0, tt 5.0 and ff 8.0 GHz. That is above the extracted VCO's top at tt and ff (5.03 and 7.54 GHz with vctrl at vdd), under it at ss (3.15 GHz), and under 1.2 times the predicted top at all three. At ss 3.5 GHz the first stage still divides by four and the selector fails. The current is three times the divider's 1.0 mA share at tt, 2.5 GHz.
 
+### Request decoded a quarter period ahead
+
+The present cell decodes the request from the counter's next state and clocks it in with the wanter flip-flop. These are runs of this folder's present cell and script, one ngspice run on one core each, in the working tree after commit 86f1b0d, at the first leaner set of sizes (`"front 3.0 pick 2.0 logic 2.0 halfrate 2.0 halfbuf {6 3} input {10 5} clock {24 12} dummy {2 1}"`).
+
+| point, GHz | fb periods | phase0 periods | current, mA |
+|---|---|---|---|
+| tt, 2.5 | 25 25 25 | 4 | 2.721 |
+| ss, 3.0 | 25 25 25 | 4 | 2.799 |
+| ss, 3.5 | 25 25 25 | 4 | 3.172 |
+| ss, 3.8 | 76 | 3 to 8 | 2.982 |
+| tt, 5.0 | 25 25 25 | 4 | 5.241 |
+| tt, 5.5 | 25 25 25 | 4 | 5.681 |
+| tt, 6.0 | none | 4 | 5.205 |
+| ff, 7.0 | 25 25 25 25 | 4 | 8.472 |
+| ff, 7.5 | 25 25 25 25 | 4 | 8.911 |
+| ff, 8.0 | 24 25 26 24 | 4 | 9.333 |
+
+At the default sizes it counts 25 in each of three periods at tt, 2.5 GHz and draws 1.837 mA. The divider now follows 3.5, 5.5 and 7.5 GHz at ss, tt and ff, over the extracted VCO's top at ss and tt (3.15 and 5.03 GHz) and just under it at ff (7.54 GHz). At ss 3.8 GHz the first stage fails, and at tt 6.0 and ff 8.0 GHz the first stage still divides by four and the selector fails. Toggles at 4 times the unit widths with a wider clock driver did worse at ss 3.8, tt 6.0 and ff 8.5 GHz, and picks at 3 times did not pass tt 6.0 or ff 8.0 GHz, in runs of copies of this cell outside the repository.
+
 ## What the runs show
 
 - In the twisted ring the inverter in the loop and the phase buffers on its nodes cost the first stage more than the probes of a bare toggle suggested. It divides by four at ss 3.0 GHz and fails at tt 5.0 GHz.
@@ -87,4 +106,4 @@ The whole divider counts 25 up to ss 3.0, tt 5.0 and ff 8.0 GHz. That is above t
 - The ring needs a clock driver several times wider than the others, and at that width its current is far over the budget.
 - The first selector at unit widths lost its timing near 3 GHz at ss and 5 GHz at tt, as the ring with the wide clock driver shows. The handover from the new pick to the old one must fit in one VCO period, and the request needs a whole quarter period, which is what the second selector changes.
 - With the second selector, the dual first stage and wide devices the divider follows 3.0, 5.0 and 8.0 GHz at ss, tt and ff, at 2.7 to 3.3 mA at tt, 2.5 GHz. Narrowing the devices by a sixth to a quarter brought the current to 2.2 mA and lost ff 8.0 GHz. At tt, 2.5 GHz, in runs after commit 07a4af8, halving both clock drivers saved about 0.6 mA and the quarter-rate logic at unit widths about 0.55 mA, the latter at the cost of a miscount. Reaching the slow point and the current share both remain open.
-- The first leaner set counted 24, 26 and 25 at ss 3.5 GHz. In that run quarter rose about 0.39 ns after its phase, more than a VCO period, because its NAND tree and buffer drive the clocks of the counter and the asker, and the request that the asker clocked out at quarter's falling edge reached the picks too late for one step. The request's timing still follows quarter's delay, which changes with the corner.
+- With the second selector the first leaner set counted 24, 26 and 25 at ss 3.5 GHz. In that run quarter rose about 0.39 ns after its phase, more than a VCO period, because its NAND tree and buffer drive the clocks of the counter and the asker, and the request that the asker clocked out at quarter's falling edge reached the picks too late for one step. The counter's decode, which took about 0.5 ns at ss after the state changed in a run of a copy of this cell, also left the asker a stale request. Decoding the request a quarter period ahead removed the decode from that path, and the divider then passed ss 3.5 GHz.
