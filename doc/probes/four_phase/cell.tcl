@@ -53,11 +53,13 @@ namespace eval ::four_phase {
     # complement of d while the clock is low, discharges the precharged y at
     # the rising edge when that latch is high, and drives its output from y
     # while the clock is high. A flip-flop whose clock en holds low needs only
-    # an NMOS that forces its output low. A reset to low forces x low, y high
-    # and the output low. A reset to high forces x high, so that y discharges while
-    # the clock is high, forces the output high and opens an NMOS in series
-    # with its pull-down. Every internal node is set, because a flip-flop whose
-    # clock rests high follows y the moment en rises.
+    # an NMOS or a PMOS that forces its output low or high. A reset to low
+    # forces x low, y high and the output low. A reset to high forces x high,
+    # so that y discharges while the clock is high, forces the output high and
+    # opens an NMOS in series with its pull-down. A reset to high through y
+    # forces y low and the output high, for a toggle whose clock rests high.
+    # Every internal node is set, because a flip-flop whose clock rests high
+    # follows y the moment en rises.
     proc div_flop {name clock input output reset} {
         set x x_$name
         set y y_$name

@@ -70,7 +70,7 @@ set folder [dict get $job run]
 
 # Run it and count
 puts "probe: $kind at $point, $frequency GHz, in $folder"
-if {[catch {exec sh -c "cd [list $folder] && ngspice -b study.sp > ngspice.log 2>&1"} message]} {
+if {[catch {exec {*}[dict get $job command] > [dict get $job log] 2>@1} message]} {
     puts stderr "probe: ngspice failed: $message"
     exit 1
 }
