@@ -184,7 +184,7 @@ The filter is then drawn from kit devices. R is an rppd 1 µm wide, whose length
 
 For each distinct point of the limits file, the command predicts the crossover, the phase margin with and without the PFD's sampling lag of half a reference period, the lock time and the jitter split. It writes them to `design/predictions.tcl`, keyed by corner, vdd and temperature. The limits file's 25 points hold 21 distinct keys, because four corners' own points are also end points. Each point uses the drawn filter at its res and cap corner and temperature.
 
-Until the VCO, PFD, pump and converter are sized, several inputs are estimates, and the predictions file lists each one. Each point's Kvco is the target scaled by a ring speed index from the gm/ID tables. The index is the drive current of both devices at L = 0.13 µm and VGS = VDS = vdd, over vdd times their gate capacitance. Each point's Icp is the target times the corner's ibias_scale. The lock time is the slew of a 0.25 V start error at a mean pump duty of 0.56, then 5.3 time constants 1/(zeta wn). The jitter integrates each source's phase noise from 10 kHz to 100 MHz. The filter resistor's thermal noise is taken at the point's temperature. The other three sources are estimates: the pump's channel noise during a 150 ps reset, a ring with a figure of merit of -158 dB at 0.64 mW, and a converter with 5 kΩ of input noise resistance and a 1 MHz flicker corner.
+Several inputs are estimates, and each point's Kvco remains one although the VCO is sized. The predictions file lists each one. Each point's Kvco is the target scaled by a ring speed index from the gm/ID tables. The index is the drive current of both devices at L = 0.13 µm and VGS = VDS = vdd, over vdd times their gate capacitance. Each point's Icp is the target times the corner's ibias_scale. The lock time is the slew of a 0.25 V start error at a mean pump duty of 0.56, then 5.3 time constants 1/(zeta wn). The jitter integrates each source's phase noise from 10 kHz to 100 MHz. The filter resistor's thermal noise is taken at the point's temperature. The other three sources are estimates: the pump's channel noise during a 150 ps reset, a ring with a figure of merit of -158 dB at 0.64 mW, and a converter with 5 kΩ of input noise resistance and a 1 MHz flicker corner.
 
 Without `-kvco`, the command estimates the Kvco that the band needs and says so. It takes each point's curve as linear from an offset and scaled by its speed index. The slowest point must then reach 3.08 GHz at 0.9 V, and the fastest must stay under 1.98 GHz at 0.3 V. The Makefile passes `-kvco 9.5e9`, inside the budgets' 8.9 to 10.6 GHz/V. The sized VCO's Kvco has a geometric mean of 9.31 GHz/V over the 20 extreme points of the extracted cell, 2 % under that, so the filter stays as it is. `amblo loop` never reads `design/sizes.tcl` or what a VCO sizing writes, so the build has no cycle.
 
@@ -419,11 +419,13 @@ fb's half is drawn as the mirror image of ref's, tracks and trunks included. In 
 | row | limit | worst | where |
 |---|---|---|---|
 | pfd_pulse | at least 250 ps | 402 ps | ff_cold, 1.32 V, -40 °C |
-| pfd_complement_skew | at most 25 ps | 23.3 ps | ss_hot, 1.08 V, -40 °C |
+| pfd_complement_skew | at most 25 ps | 23.3 ps, met on the lumped gates | ss_hot, 1.08 V, -40 °C |
 | pfd_dead_zone, stretch | at most 11 ps | 6.16 ps | sf_cold, 1.08 V, -40 °C |
 | pfdcp_offset, own, PFD with the pump | at most 34 ps | 24.94 ps | ss_hot, 1.08 V, 125 °C |
 
-The cell is 619 µm² and draws 72.3 µA at tt, 1.2 V, 27 °C. `doc/pfd.md` names the runs.
+With the extracted pump as its load, the complement skew misses 25 ps at 1.08 V at ss, sf and fs, and at tt, 1.08 V, -40 °C.
+
+The cell is 619 µm² and draws 72.3 µA at tt, 1.2 V, 27 °C on the lumped gates of its bench, a current that rises when the PFD drives the pump. `doc/pfd.md` names the runs.
 
 ## The divider
 

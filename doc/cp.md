@@ -71,7 +71,7 @@ The probe runs in this section ran outside the repository, on netlists of the ce
 
 **Stability.** The buffer is a two-stage amplifier with two high-impedance nodes, gbuf and dump. The Miller branch c_buf_comp with r_buf_comp makes gbuf the dominant pole, and c_dump sets the output pole. In probe runs on the schematic netlist, a first stage with the replica's long mirror (2 µm by 8 µm) put that mirror's pole near the crossover, and a 20 mV step rang by 22 % to 92 % past its final value over the 21 points. A mirror 0.5 µm long rang little, but it lost its headroom at 125 °C and left 14 mV of offset. The mirror of 1 µm by 2 µm keeps both. `benches/cp_dump.sp` steps out by 20 mV up and down at 0.3 V, 0.6 V and 0.9 V with both pulses off and measures how far dump rings past its final value.
 
-**Current.** In probe runs of the schematic netlist at tt, 1.2 V, 27 °C with both pulses off, the pump draws 221 µA against 179 µA before the buffer. The buffer's first stage and sink add about 95 µA, but with the dumps at dump the UP and DN currents now flow through each other instead of to the opposite rails, which saves one pump current. Over the 20 end points the pump draws 188 µA to 249 µA. The extracted pump draws 215 µA to 221 µA at tt, 1.2 V, 27 °C, and with the extracted PFD's 72.3 µA there, PFD and pump take 293 µA of the 0.5 mA that the plan gives the PFD, pump, buffer, precharge and bias.
+**Current.** In probe runs of the schematic netlist at tt, 1.2 V, 27 °C with both pulses off, the pump draws 221 µA against 179 µA before the buffer. The buffer's first stage and sink add about 95 µA, but with the dumps at dump the UP and DN currents now flow through each other instead of to the opposite rails, which saves one pump current. Over the 20 end points the pump draws 188 µA to 249 µA. The extracted pump draws 215 µA to 221 µA at tt, 1.2 V, 27 °C, and with the extracted PFD's 72.3 µA there, measured on the lumped gates of its bench and higher when it drives the pump, PFD and pump take 293 µA of the 0.5 mA that the plan gives the PFD, pump, buffer, precharge and bias.
 
 **The replica.** The replica has no dumps: its switches are held on, and the amplifier holds rep at out. Its sources therefore sit where the main branch's sources sit while their pulses are on. With the dump buffer, the main branch's sources also sit there while their pulses are off, so the replica models them at every instant, and a replica dump would have nothing to follow.
 

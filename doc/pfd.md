@@ -65,9 +65,11 @@ The pump decides how long a pulse must be and how closely each output must meet 
 
 The spur allowance comes from narrowband FM. A charge q = Icp t each reference period puts a ripple of fundamental amplitude V1 = 2 q fref |Z| on vctrl, where |Z| is the filter's impedance at 100 MHz: C2 of 4.13 pF gives 385 Ω, in parallel with R of 2.23 kΩ, 328 Ω in all. The sidebands sit at 20 log(β / 2) below the carrier, with β = Kvco V1 / fref. For -45 dBc, β is at most 0.0112, so V1 is at most 0.0112 × 100 MHz / 12.6 GHz/V = 89 µV at the highest Kvco of the extracted VCO. Then t = V1 / (2 Icp fref |Z|) = 89 µV / (2 × 40 µA × 100 MHz × 328 Ω) = 34 ps.
 
+This budget counts the static offset alone. The charge that the pump's switches move onto vctrl during each reset pulse, and take back at its end, also ripples vctrl at fref, and with it a closed loop of the extracted cells misses -45 dBc while the offset is under 34 ps.
+
 ## Bench
 
-`benches/pfd.sp` drives the extracted PFD from ideal sources: ref at 100 MHz, and fb in phase for two cycles and then one cycle at each offset of -200, -50, -10, -5, 0, 5, 10, 50 and 200 ps. Each output carries the gate of the pump device that it drives. `benches/pfd_post.tcl` prints these figures.
+`benches/pfd.sp` drives the extracted PFD from ideal sources: ref at 100 MHz, and fb in phase for two cycles and then one cycle at each offset of -200, -50, -10, -5, 0, 5, 10, 50 and 200 ps. Each output carries one gate of the pump device that it drives, with its source and drain grounded, a lighter load than the extracted pump, which only the pfdcp bench carries. `benches/pfd_post.tcl` prints these figures.
 
 | figure | what it is |
 |---|---|
@@ -96,9 +98,11 @@ The rows pfd_pulse, pfd_complement_skew, pfdcp_offset and the stretch row pfd_de
 | row | limit | worst | where |
 |---|---|---|---|
 | pfd_pulse | at least 250 ps | 402 ps | ff_cold, 1.32 V, -40 °C |
-| pfd_complement_skew | at most 25 ps | 23.3 ps | ss_hot, 1.08 V, -40 °C |
+| pfd_complement_skew | at most 25 ps | 23.3 ps, met on the lumped gates | ss_hot, 1.08 V, -40 °C |
 | pfd_dead_zone, stretch | at most 11 ps | 6.16 ps, met | sf_cold, 1.08 V, -40 °C |
 | pfdcp_offset (own) | at most 34 ps | 24.94 ps, -24.94 ps at 0.6 V | ss_hot, 1.08 V, 125 °C |
+
+With the extracted pump as its load, the complement skew misses 25 ps at 1.08 V at ss, sf and fs, and at tt, 1.08 V, -40 °C.
 
 | check | result |
 |---|---|
@@ -106,7 +110,7 @@ The rows pfd_pulse, pfd_complement_skew, pfdcp_offset and the stretch row pfd_de
 | area | 619 µm², 36.3 µm by 17.0 µm |
 | wiring | 168 fF |
 | extracted MOS devices | 60, of which the two dummies at the left end of the PMOS row are shorted |
-| supply current at tt, 1.2 V, 27 °C | 72.3 µA extracted, 54.1 µA predicted on the schematic |
+| supply current at tt, 1.2 V, 27 °C | 72.3 µA extracted on the lumped gates, which rises when the PFD drives the pump, 54.1 µA predicted on the schematic |
 | pulse at tt, 1.2 V, 27 °C | 609 ps extracted, 408 ps predicted |
 | width error at tt, 1.2 V, 27 °C | 4.17 ps extracted, 5.29 ps predicted |
 
@@ -137,8 +141,8 @@ The post script's offset was checked once against a calculation from the same wa
 
 Before the dump buffer, the pfdcp bench, run with `signoff sim signoff/bench.toml pfdcp` in the working tree before commit 2ea1c3b, gave 1220 ps at tt, 4265 ps at ss_hot, 1.08 V, 125 °C and 1015 ps at ff_cold, 1.32 V, -40 °C, all at 0.9 V. The UP source's cascode node then rested near the dump's rail and charged up to out each time its switch opened. `doc/cp.md` describes the buffer that now holds the dumps at out, and the fault dumps_to_rails, which puts them back on the rails.
 
-Power, against the plan's 0.5 mA for the PFD, the pump, its buffer, the precharge and the bias: at tt, 1.2 V, 27 °C the PFD draws 72.3 µA and the pump 215 µA to 221 µA, 293 µA at most together.
+Power, against the plan's 0.5 mA for the PFD, the pump, its buffer, the precharge and the bias: at tt, 1.2 V, 27 °C the PFD draws 72.3 µA on the lumped gates of its bench, more when it drives the pump, and the pump 215 µA to 221 µA, 293 µA at most together.
 
 ## Known issues
 
-The complement skew of 23.3 ps at ss_hot, 1.08 V, -40 °C keeps only 1.7 ps under its 25 ps limit, because the pass gate that the pump's offset wants delays the complement. The pfdcp bench takes about 56 CPU s a point, more than twice the budget's 24 s, and the fault dumps_to_rails runs it again at all 20 points.
+With the extracted pump as its load, the complement skew misses 25 ps at 1.08 V at ss, sf and fs, and at tt, 1.08 V, -40 °C. The pfdcp bench takes about 56 CPU s a point, more than twice the budget's 24 s, and the fault dumps_to_rails runs it again at all 20 points.
